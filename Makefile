@@ -1,0 +1,60 @@
+# BASQ build and test
+SHELL := /bin/bash
+BUILD := build
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
+NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(CELLS))
+RTL := rtl/basq_ctrl.sv rtl/basq_clkgate.sv
+COSIM := $(BUILD)/cosim/basq_ctrl_cosim.so
+LOGIC_CELLS := $(BUILD)/synth/basq_logic_cells.spice
+
+.PHONY: all netlists cosim synth convert test signoff pytest design clean
+all: netlists cosim synth
+
+# Leaf cells from xschem
+netlists: $(NETLISTS)
+
+$(BUILD)/netlist/%.spice: cells/%.sch tools/netlist_cell.sh
+	tools/netlist_cell.sh $< $(BUILD)/netlist
+
+# Controller in ngspice through d_cosim
+# vlnggen names its library after a .v source, and a .sv one leaves it as a bare ".so".
+cosim: $(COSIM)
+
+$(COSIM): rtl/basq_ctrl_cosim.sv $(RTL)
+	rm -rf $(BUILD)/cosim && mkdir -p $(BUILD)/cosim
+	cd $(BUILD)/cosim && ngspice vlnggen $(addprefix ../../,$^) > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
+	test -f $(BUILD)/cosim/.so || { tail -20 $(BUILD)/cosim/vlnggen.log; exit 1; }
+	@# the SPICE instance lists status before controls
+	grep -o 'status\|controls' $(BUILD)/cosim/_obj_dir/outputs.h | paste -sd' ' | grep -qx 'status controls'
+	mv $(BUILD)/cosim/.so $@
+
+# Controller as the kit's standard cells, for the power and sleep benches
+synth: $(LOGIC_CELLS)
+
+$(BUILD)/synth/basq_ctrl.v: flow/synth.tcl $(RTL)
+	mkdir -p $(BUILD)/synth
+	SYNTH_OUT=$@ TMPDIR=/tmp yosys -q -c flow/synth.tcl -l $(BUILD)/synth/yosys.log
+
+$(LOGIC_CELLS): $(BUILD)/synth/basq_ctrl.v tools/vlog2spice.py
+	python3 tools/vlog2spice.py $< $(KIT_CELLS) $@
+
+# A short conversion at the typical corner
+convert: all
+	signoff sim signoff/basq.toml convert --corner typical --out $(BUILD)/convert
+	grep '^# frame' $(BUILD)/convert/spec/convert/typical/run.log || true
+
+# Sign-off on every configuration, then the project's own tests
+test: signoff pytest
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+pytest:
+	python3 -m pytest -q tests
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,232 @@
+// Self-checking bench of basq_ctrl around an ideal reference generator.
+`timescale 1ns / 1ps
+
+module basq_ctrl_tb;
+
+  localparam real VREFP = 1.35;
+  localparam real VREFN = 0.85;
+  localparam real LSB = (VREFP - VREFN) / 256.0;
+  localparam real PERIOD = 31.25;
+
+  logic clk = 1'b0, rst_n = 1'b0, pd = 1'b0;
+  logic c_th1, c_mid, c_th2;
+  logic [7:0] dout;
+  logic dvalid, ready, sample, autozero, refsw, strobe, pd_analog;
+  logic [7:0] write, source;
+  logic [3:0] share;
+  logic [1:0] midsel;
+
+  basq_ctrl #(.CYCLES(4)) dut (.*);
+
+  int failures = 0;
+  bit clock_on = 1'b1;
+
+  always #(PERIOD / 2) if (clock_on) clk = ~clk;
+
+  task automatic fail(input string what);
+    failures++;
+    $display("FAIL %0t ns: %s", $time, what);
+  endtask
+
+  // Ideal reference generator
+  // node order: left a, left b, right a, right b, up hi, up lo, down hi, down lo
+  real node[8];
+  real weight[8] = '{1.0, 1.0, 1.0, 1.0, 3.0, 1.0, 1.0, 3.0};
+  real vin, vs;
+  real bus_top, bus_bottom;
+
+  function automatic bit is_top(input int i);
+    return (i % 2) == 0;
+  endfunction
+
+  function automatic int ones(input logic [7:0] v);
+    int n = 0;
+    for (int i = 0; i < 8; i++) n += v[i];
+    return n;
+  endfunction
+
+  function automatic void share_pair(input int i, input int j);
+    real v;
+    v = (weight[i] * node[i] + weight[j] * node[j]) / (weight[i] + weight[j]);
+    node[i] = v;
+    node[j] = v;
+  endfunction
+
+  // Evaluate the analog side just after the switches move
+  always @(sample, refsw, write, source, share, midsel) begin
+    #1;
+    if (sample) vs = vin;
+
+    if (ones(source & 8'h55) > 1 || ones(source & 8'haa) > 1)
+      fail($sformatf("two sources on one bus %b phase %0d q %b", source, dut.phase, dut.q));
+    if (refsw && source != 0) fail("reference and a source on a bus");
+    if ((write & source) != 0) fail("a node written from its own buffer");
+    if (midsel == 2'b11) fail("both MID selects closed");
+
+    bus_top = refsw ? VREFP : 0.0;
+    bus_bottom = refsw ? VREFN : 0.0;
+    for (int i = 0; i < 8; i++)
+      if (source[i]) begin
+        if (is_top(i)) bus_top = node[i];
+        else bus_bottom = node[i];
+      end
+
+    for (int i = 0; i < 8; i++)
+      if (write[i]) begin
+        if (!refsw && !(source & (is_top(i) ? 8'h55 : 8'haa))) fail("write from a floating bus");
+        node[i] = is_top(i) ? bus_top : bus_bottom;
+      end
+
+    if (share[0]) share_pair(0, 1);
+    if (share[1]) share_pair(2, 3);
+    if (share[2]) share_pair(4, 5);
+    if (share[3]) share_pair(6, 7);
+  end
+
+  // Comparators decide on the strobe and hold until the next
+  always @(posedge strobe) begin
+    real vmid;
+    #2;
+    case (midsel)
+      2'b01: vmid = node[0];
+      2'b10: vmid = node[2];
+      default: begin
+        fail("MID input not selected at the strobe");
+        vmid = 0.0;
+      end
+    endcase
+    c_th1 = vs > node[4];
+    c_mid = vs > vmid;
+    c_th2 = vs > node[7];
+  end
+
+  // Outputs in sleep
+  always @(negedge clk) begin
+    if (dut.asleep && (sample | autozero | refsw | strobe | (|write) | (|source) | (|share) | (|midsel)))
+      fail("a switch closed in sleep");
+    if (dut.asleep && (dvalid || ready)) fail("DVALID or READY high in sleep");
+    if (pd && !pd_analog) fail("analog power-down not asserted with PD");
+  end
+
+  // Break before make on the MID multiplexer
+  logic [1:0] midsel_last = 2'b00;
+  always @(midsel) begin
+    if ((midsel_last == 2'b01 && midsel == 2'b10) || (midsel_last == 2'b10 && midsel == 2'b01))
+      fail("MID multiplexer changed over on one edge");
+    midsel_last = midsel;
+  end
+
+  // One conversion after the frame counter starts
+  function automatic int ideal_code(input real v);
+    int c;
+    c = $floor((v - VREFN) / LSB);
+    if (c < 0) c = 0;
+    if (c > 255) c = 255;
+    return c;
+  endfunction
+
+  task automatic convert(input int code_in);
+    vin = VREFN + (code_in + 0.5) * LSB;
+    @(posedge dvalid);
+    // the code of the frame that sampled vin comes out with the next DVALID
+    @(posedge dvalid);
+    #1;
+    if (dout != 8'(ideal_code(vin))) fail($sformatf("code %0d read as %0d", code_in, dout));
+  endtask
+
+  task automatic check_dvalid_width;
+    int high = 0;
+    @(posedge dvalid);
+    repeat (3) begin
+      @(negedge clk);
+      if (dvalid) high++;
+    end
+    if (high != 1) fail($sformatf("DVALID high for %0d cycles", high));
+  endtask
+
+  // Wake-up: READY after the wait, first DVALID one frame later
+  task automatic check_wake(input string label);
+    int cycles_ready = 0, cycles_valid = 0;
+    while (!ready) begin
+      @(posedge clk);
+      cycles_ready++;
+      if (cycles_ready > 200) begin
+        fail({label, ": READY never rose"});
+        return;
+      end
+    end
+    cycles_valid = cycles_ready;
+    while (!dvalid) begin
+      @(posedge clk);
+      cycles_valid++;
+    end
+    if (cycles_ready < 64) fail($sformatf("%s: READY after %0d cycles", label, cycles_ready));
+    if (cycles_valid < 128) fail($sformatf("%s: first DVALID after %0d cycles", label, cycles_valid));
+  endtask
+
+  int bench_codes[10] = '{2, 27, 62, 65, 108, 177, 190, 193, 198, 253};
+
+  initial begin
+    vin = 1.1;
+    vs = 0.0;
+    c_th1 = 1'b0;
+    c_mid = 1'b0;
+    c_th2 = 1'b0;
+    foreach (node[i]) node[i] = 0.0;
+
+    // reset and wake
+    #100 rst_n = 1'b1;
+    check_wake("reset release");
+    check_dvalid_width();
+
+    // every quadrant sequence of the converter benches, then a sweep
+    foreach (bench_codes[i]) convert(bench_codes[i]);
+    for (int c = 0; c < 256; c += 7) convert(c);
+    convert(255);
+    convert(0);
+
+    // PD raised in each cycle of a frame
+    for (int edge_index = 0; edge_index < 64; edge_index++) begin
+      @(posedge dvalid);
+      repeat (edge_index) @(posedge clk);
+      #3 pd = 1'b1;
+      #1;
+      if (dvalid || ready) fail($sformatf("PD at edge %0d left DVALID or READY high", edge_index));
+      repeat (5) @(posedge clk);
+      if (dvalid || ready) fail($sformatf("PD at edge %0d: DVALID or READY high in sleep", edge_index));
+      pd = 1'b0;
+      check_wake($sformatf("PD at edge %0d", edge_index));
+      if (edge_index % 16 == 0) convert(edge_index * 3);
+    end
+
+    // a 20 ns PD pulse between two edges
+    @(posedge dvalid);
+    @(posedge clk);
+    #5 pd = 1'b1;
+    #20 pd = 1'b0;
+    if (ready) fail("short PD pulse did not drop READY");
+    check_wake("short PD pulse");
+    convert(100);
+
+    // PD pulse with CLK stopped
+    @(posedge dvalid);
+    @(negedge clk);
+    clock_on = 1'b0;
+    #200 pd = 1'b1;
+    #300 pd = 1'b0;
+    #200 clock_on = 1'b1;
+    if (ready) fail("PD pulse with CLK stopped did not drop READY");
+    check_wake("PD with CLK stopped");
+    convert(200);
+
+    $display("ctrl_tb: %0d failures", failures);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+  initial begin
+    #5ms;
+    $fatal(1, "ctrl_tb: time-out before the last case");
+  end
+
+endmodule

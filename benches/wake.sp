@@ -1,0 +1,25 @@
+BASQ wake: power-down released with a DC input, six codes
+
+.include $ROOT/spice/basq_logic_cosim.spice
+.include $ROOT/benches/converter.spice
+
+.option reltol=1e-4 vntol=1e-7
+
+* asleep from the start, released at 1 us
+VRST rst_src 0 PWL(0 0 100n 0 101n {vdd})
+RRST rst_src rst_n 50
+VPD pd_src 0 PWL(0 {vdd} 1u {vdd} 1.001u 0)
+RPD pd_src pd 50
+
+* DC input at the centre of code 193
+VVIN vin_src 0 1.227930
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save pd dvalid d7 d6 d5 d4 d3 d2 d1 d0
+tran 0.5n 15.3u 0 4n
+wrdata levels.txt pd dvalid d0 d1 d2 d3 d4 d5 d6 d7
+.endc
+.end

@@ -1,0 +1,157 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had not written it. Each row is a
+fault that they showed with a concrete case, the fix that went into the plan, and the run
+that covers it now. "Open" means the covering run does not exist yet or misses its target.
+Cases R20 to R22 came from a second reading of the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R1
+     - Code 198 at typical. The sample phase ended on the edge where cycle 1 shared, so
+       VREFP reached VREFN through write, share and write switches, offset storage ended
+       while a node was still moving, and cycle 4 never opened its shares.
+     - serious
+     - Fixed edge order: storage ends at 12, reference and write switches open at 13, the
+       sampler at 14, shares close at 15, and cycle 4's shares open at 63.
+     - ``ctrl_tb`` checks the frame against an ideal generator. ``convert`` writes one
+       frame's controls for the plot in ``doc/plots``.
+   * - R2
+     - Code 198, cycle 1. A bus source connected on the edge where UP's share opened, and
+       the floating bus kicked UP lo's buffer (about 1.1 mV).
+     - serious
+     - Sources connect one edge after the shares open.
+     - ``ctrl_tb`` (no source during a share), ``convert`` and ``refgen_mc`` thresholds.
+   * - R3
+     - The power row could not include the controller, because d_cosim draws no current.
+     - serious
+     - The power and sleep benches run the controller as the kit's standard cells.
+     - ``power`` and ``sleep`` with ``build/synth/basq_logic_cells.spice``.
+   * - R4
+     - Code 27. The preamplifier gates take input-dependent charge from the floating VS
+       when the comparators leave auto-zero (about 1 mV).
+     - serious
+     - 2 pF hold capacitor, at most 0.4 fC of input-dependent charge per comparator, VS
+       printed at every strobe.
+     - ``convert`` prints the VS drift of every frame, and the comparator's kickback bench.
+   * - R5
+     - Code 108 at fast_hot. The budget counted three writes and no share openings, and let
+       the cycle-1 parasitic error shrink. The chain summed to 1.3 to 1.6 mV.
+     - serious
+     - Budget by chain (4 passes, 4 writes, 3 share openings, 4 holds, the inherited
+       parasitic error), 0.81 mV in all.
+     - ``convert`` threshold error at every corner.
+   * - R6
+     - A write switch opening on a node at 1.35 V at fast_hot leaves about 2.7 mV.
+     - serious
+     - Slow turn-off from basq_drv_slow, NMOS and PMOS charge balanced near 1.10 V,
+       half-size dummies, 0.03 mV per event as the target.
+     - The basq_tg charge bench over 0.85 to 1.35 V.
+   * - R7
+     - Sleep at fast_hot with CLK running. About 60 clocked flops draw about 50 uA, which
+       d_cosim hides.
+     - serious
+     - PD acts without the clock, a latch clock gate stops every register but the PD
+       synchronizer, and the sleep bench runs standard cells with CLK toggling.
+     - ``sleep`` at every corner.
+   * - R8
+     - ``refgen_mc`` with 20 samples. 0.35 mV rms of random error passes about two runs in
+       three.
+     - serious
+     - Random part held to 0.28 mV rms and the systematic part to 0.81 mV.
+     - ``refgen_mc`` with 20 samples.
+   * - R9
+     - The model with mismatched comparators. About 4 to 5 mV rms of preamplifier offset
+       gives bubbles in cycle 4 and about 35 dB SNDR.
+     - serious
+     - Every preamplifier is auto-zeroed in the sample phase, at most 0.3 mV rms residual.
+     - The comparator offset bench over mismatch. The model is not built yet.
+   * - R10
+     - Code 2, cycle 4. Offset storage in the feedback path leaves the inverting input on
+       the storage capacitor, so the follower's gain is 1 + Cp/C_os (about 1 mV).
+     - serious
+     - The buffer stays a plain follower. The offset is nulled through an auxiliary pair
+       whose gates hold the correction on two equal capacitors.
+     - The buffer offset and gain bench over the span, ``convert``.
+   * - R11
+     - A q = 3 write at slow_cold. At 15 MHz, settling 0.375 V to 0.03 mV takes about
+       119 ns of a 125 ns write, with slewing on top.
+     - serious
+     - Writes last five cycles (156 ns), the buffer's unity bandwidth is at least 20 MHz.
+     - ``buffer_loop`` at every corner, ``convert`` at slow_cold.
+   * - R12
+     - ``buffer_loop`` covered only basq_buf as a follower.
+     - minor
+     - Both buffer cells in the follower and storage loops, lowest margin printed.
+     - ``buffer_loop``.
+   * - R13
+     - ``model_agree`` had no transistor threshold errors to compare with.
+     - minor
+     - ``model_agree`` simulates basq_dac with the extracted pair on the four sequences.
+     - Open: the model and the drawn pair are not built yet.
+   * - R14
+     - Fast and hot at low supply. An off PMOS sits only 0.27 V above a node at 1.35 V.
+     - minor
+     - Hold droop is run at this crossing, and the PMOS is lengthened if it misses.
+     - The basq_tg hold bench at fast_hot with 1.62 V.
+   * - R15
+     - Slow_cold, nodes at 0.85 to 1.0 V. A source switch sized like a write switch gives
+       about 20 ns into the bus.
+     - minor
+     - Source and VREFN switches sized for this point.
+     - The basq_tg on-resistance sweep at slow_cold.
+   * - R16
+     - The multiplexer moves VIN to VSS during a hold at fast_hot, and the off sampler
+       leaks about 3 nA.
+     - minor
+     - The sampler stays off against any VIN, with its stress rule stated as gate to
+       channel and drain to source.
+     - The sampler droop bench with VIN stepped to VSS and VDD.
+   * - R17
+     - The bench codes missed the worst cases: (0,3,3,x) and (3,0,0,x) from the storage
+       points, (1,0,0,x) and (2,3,3,x) under mismatch.
+     - minor
+     - ``convert`` adds codes 62 and 193, ``refgen_mc`` plays 27, 65, 108, 177, 190 and 198.
+     - ``convert``, ``refgen_mc``.
+   * - R18
+     - At +13 both MID multiplexer selects change on one edge.
+     - minor
+     - The multiplexer breaks at +13 and makes at the next share edge.
+     - ``ctrl_tb`` fails on a change-over in one edge.
+   * - R19
+     - Read at the strobe, a threshold includes the comparator's kickback.
+     - minor
+     - A threshold is read just before the strobe driver crosses mid-rail.
+     - ``tests/test_measure.py`` (kickback after the edge is not read).
+   * - R20
+     - CLK stopped, PD pulsed and released, CLK restarted, or a 20 ns PD pulse between two
+       edges. The synchronizer never saw PD, so the controller resumed its old frame with
+       READY high and no wait, on drifted nodes and a restarting bias.
+     - serious
+     - PD sets the synchronizer asynchronously and its release is clocked, and the
+       synchronizer holds every other register in reset, so READY falls and the full
+       wait follows.
+     - ``ctrl_tb``: the short pulse and the pulse with CLK stopped.
+   * - R21
+     - A late c_mid rises just before the read edge. The q[1] register takes 1 while the
+       multiplexer for q[0] still passes c_th2, so q = 3 instead of 2 (code 192 for 128).
+     - serious
+     - Each comparator output is registered once at the read edge and q is decoded only
+       from those registers. DOUT and DVALID update one edge later (edge 0 of the next
+       frame).
+     - ``ctrl_tb`` (every code through the registered decode), ``convert``.
+   * - R22
+     - PD arrives about two cycles before edge 63. DVALID rises at 63 and the gated clock
+       never lets it fall, so the same code is taken as new for the whole of sleep.
+     - serious
+     - The synchronizer, set at once by PD, clears DVALID and READY asynchronously.
+     - ``ctrl_tb`` raises PD in each of the 64 cycles of a frame and checks both outputs
+       during sleep and after release.

@@ -1,0 +1,39 @@
+* basq_mid: LEFT or RIGHT reference block of the pair
+
+.subckt basq_mid BUS_T BUS_B OUT_A OUT_B WR_A WR_B SRC_A SRC_B SHARE AZ PD IBIAS_A IBIAS_B VDD VSS
+
+* charge-sharing nodes, one Cu each
+XCA a VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+XCB b VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+
+* split buffers, driven straight from the nodes
+XBA a OUT_A az az_b IBIAS_A pd pd_b VDD VSS basq_buf
+XBB b OUT_B az az_b IBIAS_B pd pd_b VDD VSS basq_buf
+
+* writes from the buses
+XWA BUS_T a wr_a wr_a_b VDD VSS basq_tg
+XWB BUS_B b wr_b wr_b_b VDD VSS basq_tg
+
+* sources onto the buses
+XSA OUT_A BUS_T src_a src_a_b VDD VSS basq_tg
+XSB OUT_B BUS_B src_b src_b_b VDD VSS basq_tg
+
+* share
+XSH a b share share_b VDD VSS basq_tg
+
+* control drivers
+* The write switches turn off slowly, so that their channel charge returns to the driven bus.
+XDWA WR_A wr_a wr_a_b VDD VSS basq_drv_slow
+XDWB WR_B wr_b wr_b_b VDD VSS basq_drv_slow
+XDSA SRC_A src_a src_a_b VDD VSS basq_drv
+XDSB SRC_B src_b src_b_b VDD VSS basq_drv
+XDSH SHARE share share_b VDD VSS basq_drv
+XDAZ AZ az az_b VDD VSS basq_drv
+XDPD PD pd pd_b VDD VSS basq_drv
+
+* wire load estimate, until the pair is drawn
+CWA a VSS 2f
+CWB b VSS 2f
+CWOA OUT_A VSS 10f
+CWOB OUT_B VSS 10f
+.ends basq_mid

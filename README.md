@@ -1,0 +1,74 @@
+# BASQ
+
+BASQ is an 8-bit, 500 kS/s telemetry ADC hard macro for a power-management chip, on SKY130 at
+1.8 V (1.62 to 1.98 V, -40 to 85 C). It samples a single-ended input on a 2 pF capacitor and
+resolves two bits per cycle over four cycles. In every cycle, switched-capacitor reference
+blocks split the span between V_TOP and V_BOT into quarters, three comparators decide, and
+two of the five levels are copied into the next cycle's V_TOP and V_BOT. Each charge-sharing
+node drives its own unity buffer, so no node sits between two buffers, the error of one
+cycle is not accumulated by the next, and only the mismatch between the parasitics of the
+two nodes of a block remains.
+
+```
+            +--------------+  VS   +-----------+  c_th1 ------+
+ VIN ------>| basq_sampler |--+--->| basq_comp |--------------+
+            +--------------+  +--->| basq_comp |  c_mid ------+--> basq_ctrl --> DOUT[7:0], DVALID, READY
+                              +--->| basq_comp |  c_th2 ------+    (SystemVerilog,   ^ CLK RST_N PD
+                                   +-----------+                    d_cosim in ngspice)
+                                     ^ V_TH1  ^ V_MID  ^ V_TH2                |
+ VREFP --+     +-----------------------------------------------------+       | switch, strobe and
+ VREFN --+---->| basq_dac: UP quarter | LEFT/RIGHT pair | DOWN quarter|<------+ power-down lines
+               |  BUS_T and BUS_B, a split buffer on every node       |         through basq_drv
+               +-----------------------------------------------------+
+ basq_bias (constant-gm, start-up, power-down) --> bias currents of every buffer and comparator
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| VIN | analog in | converted within VREFN to VREFP, free to move from VSS to VDD after the sampling instant |
+| VREFP, VREFN | analog in | 1.35 V and 0.85 V from the bench, so the LSB is 1.953 mV |
+| CLK | in | 32 MHz, 64 cycles a conversion |
+| RST_N | in | asynchronous reset, low active, released synchronously |
+| PD | in | high puts the macro to sleep at once, without the clock |
+| DOUT[7:0] | out | last code, binary, held until the next |
+| DVALID | out | one CLK cycle high for each new code |
+| READY | out | high while awake and converting |
+
+After RST_N or PD is released, the controller waits 64 cycles (2 us) for the bias and the
+buffers, then raises READY and starts converting. The first DVALID follows about 4 us after
+the release.
+
+## Layout of the repository
+
+| folder | content |
+|---|---|
+| cells | xschem leaf cells (buffers, switches, drivers, comparator, sampler, bias) |
+| spice | hand-written SPICE levels above the leaf cells, and the controller's two netlists |
+| rtl | the controller in SystemVerilog, its clock gate and its d_cosim wrapper |
+| benches | ngspice decks of the sign-off rows, design benches in benches/design, controller benches in benches/ctrl |
+| tools | the threshold measurement, the netlist and stimulus generators, plots |
+| flow | synthesis of the controller to sky130_fd_sc_hd |
+| signoff | the sign-off configuration, the locked limits and the pending list |
+| doc | design review, design notes and plots |
+| tests | the measurement's tests, their cases and the planted faults |
+
+## Building and testing
+
+The project needs the open tools of this machine: ngspice 45 with d_cosim, xschem, Verilator,
+Icarus Verilog, Yosys with read_slang, and the SKY130 kit under `$PDK_ROOT`. It also needs
+`signoff`, the sign-off command, which judges what the project builds. Only a last line of
+SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed
+is on the pending list, `signoff/pending`.
+
+    make convert    # builds everything, runs one short conversion at typical and prints the codes
+    make test       # signoff run on every configuration in signoff/, then the project's tests
+
+`make design` runs the block design benches, which are outside CI. `.ci/run` installs the
+Python packages, checks the tools, runs `make test` and prints the pending list.
