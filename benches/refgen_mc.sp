@@ -4,7 +4,9 @@ BASQ refgen_mc: reference generator and controller, decisions given by the bench
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/refgen_mc_stimulus.spice
 
-.option reltol=1e-4 vntol=1e-7
+* Default reltol: the first frame at typical read the same levels as with reltol=1e-4,
+* within 0.05 mV, in a quarter less time.
+.option vntol=1e-7
 
 * reset released early, no power-down
 VRST rst_src 0 PWL(0 0 100n 0 101n {vdd})

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had not written it. Each row is a
 fault that they showed with a concrete case, the fix that went into the plan, and the run
 that covers it now. "Open" means the covering run does not exist yet or misses its target.
-Cases R20 to R22 came from a second reading of the plan and the specification.
+Cases R20 to R22 came from a second reading of the plan and the specification, and R23 from
+the first converter run.
 
 .. list-table::
    :header-rows: 1
@@ -52,9 +53,12 @@ Cases R20 to R22 came from a second reading of the plan and the specification.
    * - R6
      - A write switch opening on a node at 1.35 V at fast_hot leaves about 2.7 mV.
      - serious
-     - Slow turn-off from basq_drv_slow, NMOS and PMOS charge balanced near 1.10 V,
-       half-size dummies, 0.03 mV per event as the target.
-     - The basq_tg charge bench over 0.85 to 1.35 V.
+     - Half-size dummies trimmed on the bench, NMOS and PMOS charge balanced near
+       1.10 V, 0.03 mV per event as the target. The planned slow turn-off made it worse
+       (up to 0.25 mV), because the node-side dummies form their channel after the switch
+       is open, so the writes use the fast driver.
+     - The basq_tg charge bench: at most 0.108 mV per event over 0.85 to 1.35 V and the
+       three corners. Open, against 0.03 mV.
    * - R7
      - Sleep at fast_hot with CLK running. About 60 clocked flops draw about 50 uA, which
        d_cosim hides.
@@ -155,3 +159,11 @@ Cases R20 to R22 came from a second reading of the plan and the specification.
      - The synchronizer, set at once by PD, clears DVALID and READY asynchronously.
      - ``ctrl_tb`` raises PD in each of the 64 cycles of a frame and checks both outputs
        during sleep and after release.
+   * - R23
+     - Code 2 at typical. The reference switches opened on the edge where the writes opened,
+       and the sources on the edge where the recycling writes opened. The released bus
+       jumped by 11 to 24 mV while the writes were closing, and the nodes kept up to 4 mV.
+     - serious
+     - The reference switches open at 14 with the sampler, the sources one edge after their
+       writes.
+     - ``ctrl_tb`` fails on a bus released on the edge of its writes, ``convert``.

@@ -172,13 +172,15 @@ module basq_ctrl #(
         2'd1: begin src_q[gen_a] = 1'b1; src_q[DOWN_LO] = 1'b1; end
         default: begin src_q[DOWN_HI] = 1'b1; src_q[hold_b] = 1'b1; end
       endcase
-      if (n >= b + 7 && n <= b + 12) src = src_q;
+      // a bus stays driven one edge past its writes, so the source switch's own charge
+      // lands on a bus that no node sees
+      if (n >= b + 7 && n <= b + 13) src = src_q;
       if (n >= b + 8 && n <= b + 12) wr = ~src_q;
     end
 
     c.sample = (n <= 13);
     c.autozero = (n <= 11);
-    c.refsw = (n <= 12);
+    c.refsw = (n <= 13);
     c.strobe = st;
     c.write = wr;
     c.source = src;

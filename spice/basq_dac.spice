@@ -19,8 +19,8 @@ XUP BUS_T BUS_B TH1 out_ul WR4 WR5 SRC4 SRC5 SH2 AZ PD IB4 IB5 VDD VSS basq_quar
 XDOWN BUS_B BUS_T TH2 out_dh WR7 WR6 SRC7 SRC6 SH3 AZ PD IB7 IB6 VDD VSS basq_quarter
 
 * reference switches
-XRT VREFP BUS_T refsw refsw_b VDD VSS basq_tg
-XRB VREFN BUS_B refsw refsw_b VDD VSS basq_tg
+XRT VREFP BUS_T refsw refsw_b VDD VSS basq_tg_src
+XRB VREFN BUS_B refsw refsw_b VDD VSS basq_tg_src
 XDREF REFSW refsw refsw_b VDD VSS basq_drv
 
 * MID multiplexer from the generator's a buffer

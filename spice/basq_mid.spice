@@ -15,16 +15,17 @@ XWA BUS_T a wr_a wr_a_b VDD VSS basq_tg
 XWB BUS_B b wr_b wr_b_b VDD VSS basq_tg
 
 * sources onto the buses
-XSA OUT_A BUS_T src_a src_a_b VDD VSS basq_tg
-XSB OUT_B BUS_B src_b src_b_b VDD VSS basq_tg
+XSA OUT_A BUS_T src_a src_a_b VDD VSS basq_tg_src
+XSB OUT_B BUS_B src_b src_b_b VDD VSS basq_tg_src
 
 * share
 XSH a b share share_b VDD VSS basq_tg
 
 * control drivers
-* The write switches turn off slowly, so that their channel charge returns to the driven bus.
-XDWA WR_A wr_a wr_a_b VDD VSS basq_drv_slow
-XDWB WR_B wr_b wr_b_b VDD VSS basq_drv_slow
+* The writes turn off on fast edges, because the switch's dummies cancel an even split of
+* its channel charge and a slow edge lets them take their charge from the open node.
+XDWA WR_A wr_a wr_a_b VDD VSS basq_drv
+XDWB WR_B wr_b wr_b_b VDD VSS basq_drv
 XDSA SRC_A src_a src_a_b VDD VSS basq_drv
 XDSB SRC_B src_b src_b_b VDD VSS basq_drv
 XDSH SHARE share share_b VDD VSS basq_drv

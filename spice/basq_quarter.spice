@@ -24,8 +24,8 @@ XWG3 BUS_BIG big wr_big3 wr_big3_b VDD VSS basq_tg
 XWS BUS_SMALL small wr_small wr_small_b VDD VSS basq_tg
 
 * sources
-XSG OUT_BIG BUS_BIG src_big src_big_b VDD VSS basq_tg
-XSS OUT_SMALL BUS_SMALL src_small src_small_b VDD VSS basq_tg
+XSG OUT_BIG BUS_BIG src_big src_big_b VDD VSS basq_tg_src
+XSS OUT_SMALL BUS_SMALL src_small src_small_b VDD VSS basq_tg_src
 
 * share, with a dummy unit on the 3-Cu node
 * The dummy switches with the share, so the big node takes three times the small node's
@@ -34,10 +34,10 @@ XSH big small share share_b VDD VSS basq_tg
 XSHD big big share share_b VDD VSS basq_tg
 
 * control drivers, one for each write unit so the edges match
-XDWG1 WR_BIG wr_big1 wr_big1_b VDD VSS basq_drv_slow
-XDWG2 WR_BIG wr_big2 wr_big2_b VDD VSS basq_drv_slow
-XDWG3 WR_BIG wr_big3 wr_big3_b VDD VSS basq_drv_slow
-XDWS WR_SMALL wr_small wr_small_b VDD VSS basq_drv_slow
+XDWG1 WR_BIG wr_big1 wr_big1_b VDD VSS basq_drv
+XDWG2 WR_BIG wr_big2 wr_big2_b VDD VSS basq_drv
+XDWG3 WR_BIG wr_big3 wr_big3_b VDD VSS basq_drv
+XDWS WR_SMALL wr_small wr_small_b VDD VSS basq_drv
 XDSG SRC_BIG src_big src_big_b VDD VSS basq_drv
 XDSS SRC_SMALL src_small src_small_b VDD VSS basq_drv
 XDSH SHARE share share_b VDD VSS basq_drv

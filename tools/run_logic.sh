@@ -9,7 +9,7 @@ esac
 
 work=${SIGNOFF_DIR:-$(mktemp -d)}
 mkdir -p "$work"
-iverilog -g2012 -Wall -o "$work/sim.vvp" "$bench" rtl/basq_ctrl.sv rtl/basq_clkgate.sv
+iverilog -g2012 -Wall -Wno-timescale -o "$work/sim.vvp" "$bench" rtl/basq_ctrl.sv rtl/basq_clkgate.sv
 vvp -n "$work/sim.vvp" | tee "$work/sim.log"
 
 # a bench that stops early prints no figure, and so fails

@@ -108,6 +108,23 @@ module basq_ctrl_tb;
     if (pd && !pd_analog) fail("analog power-down not asserted with PD");
   end
 
+  // A bus stays driven while its writes open
+  logic [7:0] write_last = '0, source_last = '0;
+  logic refsw_last = 1'b0;
+  always @(write, source, refsw) begin
+    logic [7:0] opened;
+    #0.1;
+    // power-down opens everything at once, and that frame is lost anyway
+    opened = dut.asleep ? 8'h00 : write_last & ~write;
+    if (opened != 0 && refsw_last && !refsw) fail("reference released on the edge its writes open");
+    for (int i = 0; i < 8; i++)
+      if (source_last[i] && !source[i] && (opened & (is_top(i) ? 8'h55 : 8'haa)) != 0)
+        fail("source released on the edge its writes open");
+    write_last = write;
+    source_last = source;
+    refsw_last = refsw;
+  end
+
   // Break before make on the MID multiplexer
   logic [1:0] midsel_last = 2'b00;
   always @(midsel) begin
