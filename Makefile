@@ -17,8 +17,9 @@ all: netlists cosim synth
 # Leaf cells from xschem
 netlists: $(NETLISTS)
 
-$(BUILD)/netlist/%.spice: cells/%.sch tools/netlist_cell.sh
+$(BUILD)/netlist/%.spice: cells/%.sch tools/netlist_cell.sh tools/netcase.py
 	tools/netlist_cell.sh $< $(BUILD)/netlist
+	python3 tools/netcase.py $@
 
 # Controller in ngspice through d_cosim
 # vlnggen names its library after a .v source, and a .sv one leaves it as a bare ".so".
@@ -55,6 +56,15 @@ signoff: all
 
 pytest:
 	python3 -m pytest -q tests
+
+# Block design benches (outside CI): every bench of each benches/design/*.toml at the three corners
+DESIGN_CONFIGS := $(wildcard benches/design/*.toml)
+design: all
+	@status=0; for config in $(DESIGN_CONFIGS); do \
+	  benches=$$(sed -n 's/^name = "\(.*\)"/\1/p' $$config); \
+	  signoff sim $$config $$benches --corner typical,slow_cold,fast_hot \
+	    --out $(BUILD)/design/$$(basename $$config .toml) || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -16,6 +16,9 @@ vpark park 0 {lev}
 ib1 vdd ib1 5u
 x1 in out1 park park ib1 pd pdb vdd vss basq_buf
 cl1 out1 0 1.3p
+* a bus behind its closed source switch
+xs1 out1 bus1 vdd vss vdd vss basq_tg_src
+xcb1 bus1 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 lb1 out1 x1.inn 1e6
 cb1 x1.inn inj1 1
 vi1 inj1 0 dc 0 ac 1
@@ -36,6 +39,9 @@ vb2 x2.inn in 0
 ib3 vdd ib3 5u
 x3 in out3 park park ib3 pd pdb vdd vss basq_buf3
 cl3 out3 0 1.35p
+* a bus behind its closed source switch
+xs3 out3 bus3 vdd vss vdd vss basq_tg_src
+xcb3 bus3 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 lb3 out3 x3.inn 1e6
 cb3 x3.inn inj3 1
 vi3 inj3 0 dc 0 ac 1

@@ -6,6 +6,9 @@ BASQ convert: whole converter after wake-up on held inputs
 * Default reltol: the first frame at typical read the same levels as with reltol=1e-4,
 * within 0.05 mV, in a quarter less time.
 .option vntol=1e-7
+* KLU solves this matrix in two thirds of the time of the default solver, with the same levels
+* within 0.05 mV over the first 3 us at typical.
+.option klu
 
 * reset released early, no power-down
 VRST rst_src 0 PWL(0 0 100n 0 101n {vdd})

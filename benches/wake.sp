@@ -6,6 +6,9 @@ BASQ wake: power-down released with a DC input, six codes
 * Default reltol: the first frame at typical read the same levels as with reltol=1e-4,
 * within 0.05 mV, in a quarter less time.
 .option vntol=1e-7
+* KLU solves this matrix in two thirds of the time of the default solver, with the same levels
+* within 0.05 mV over the first 3 us at typical.
+.option klu
 
 * asleep from the start, released at 1 us
 VRST rst_src 0 PWL(0 0 100n 0 101n {vdd})

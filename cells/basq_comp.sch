@@ -98,12 +98,12 @@ C {sky130_fd_pr/res_high_po.sym} 300 250 0 0 {name=RB W=0.35 L=72 model=res_high
 C {lab_pin.sym} 300 220 0 1 {name=l36 lab=VDD}
 C {lab_pin.sym} 300 280 0 1 {name=l37 lab=DB}
 C {lab_pin.sym} 280 250 0 0 {name=l38 lab=VSS}
-T {limits noise bandwidth, pair for symmetry} 640 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 250 0 0 {name=CDA model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
+T {sets 15 MHz: follows a share step by the strobe, 0.13 mV noise} 640 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 250 0 0 {name=CDA model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 220 0 1 {name=l39 lab=DA}
 C {lab_pin.sym} 600 280 0 1 {name=l40 lab=DB}
-T {limits noise bandwidth, pair for symmetry} 940 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 250 0 0 {name=CDB model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
+T {pair for symmetry of the plate parasitics} 940 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 250 0 0 {name=CDB model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 220 0 1 {name=l41 lab=DB}
 C {lab_pin.sym} 900 280 0 1 {name=l42 lab=DA}
 T {offset store, top on latch side} 1240 180 0 0 0.2 0.2 {}

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had not written it. Each row is a
 fault that they showed with a concrete case, the fix that went into the plan, and the run
 that covers it now. "Open" means the covering run does not exist yet or misses its target.
-Cases R20 to R22 came from a second reading of the plan and the specification, and R23 from
-the first converter run.
+Cases R20 to R22 came from a second reading of the plan and the specification, and R23 to R26
+from runs of the converter.
 
 .. list-table::
    :header-rows: 1
@@ -42,7 +42,10 @@ the first converter run.
      - serious
      - 2 pF hold capacitor, at most 0.4 fC of input-dependent charge per comparator, VS
        printed at every strobe.
-     - ``convert`` prints the VS drift of every frame, and the comparator's kickback bench.
+     - ``convert`` prints the VS drift of every frame. The design bench ``comp_kick``
+       (schematic, three corners) gives 0.05 to 0.13 fC of input-dependent charge with the
+       reference near VS, and 0.50 to 0.67 fC with it far away. Open against 0.4 fC for the
+       far case (doc/notes/comp-gate-charge.md).
    * - R5
      - Code 108 at fast_hot. The budget counted three writes and no share openings, and let
        the cycle-1 parasitic error shrink. The chain summed to 1.3 to 1.6 mV.
@@ -58,7 +61,9 @@ the first converter run.
        (up to 0.25 mV), because the node-side dummies form their channel after the switch
        is open, so the writes use the fast driver.
      - The basq_tg charge bench: at most 0.108 mV per event over 0.85 to 1.35 V and the
-       three corners. Open, against 0.03 mV.
+       three corners, alone on a stiff bus. Open, against 0.03 mV. In the converter every
+       write opening left 0.40 to 0.52 mV (a typical convert run with the nodes printed),
+       because six to eight switches open on one bus at once; see R26.
    * - R7
      - Sleep at fast_hot with CLK running. About 60 clocked flops draw about 50 uA, which
        d_cosim hides.
@@ -77,25 +82,33 @@ the first converter run.
        gives bubbles in cycle 4 and about 35 dB SNDR.
      - serious
      - Every preamplifier is auto-zeroed in the sample phase, at most 0.3 mV rms residual.
-     - The comparator offset bench over mismatch. The model is not built yet.
+     - The design bench ``comp_offset``: 0.002 to 0.09 mV without mismatch at the three
+       corners; with 20 mismatch samples at typical the spread is COMP_MC_SIGMA mV rms,
+       open against 0.3 mV. The model is not built yet.
    * - R10
      - Code 2, cycle 4. Offset storage in the feedback path leaves the inverting input on
        the storage capacitor, so the follower's gain is 1 + Cp/C_os (about 1 mV).
      - serious
      - The buffer stays a plain follower. The offset is nulled through an auxiliary pair
        whose gates hold the correction on two equal capacitors.
-     - The buffer offset and gain bench over the span, ``convert``.
+     - The design bench ``buf_offset``: after storage the follower error is at most
+       0.015 mV at any level of the span and corner, and it changes by at most 0.004 mV
+       over the span (gain error), ``convert``.
    * - R11
      - A q = 3 write at slow_cold. At 15 MHz, settling 0.375 V to 0.03 mV takes about
        119 ns of a 125 ns write, with slewing on top.
      - serious
      - Writes last five cycles (156 ns), the buffer's unity bandwidth is at least 20 MHz.
-     - ``buffer_loop`` at every corner, ``convert`` at slow_cold.
+     - ``buffer_loop`` at every corner, ``convert`` at slow_cold. The design bench
+       ``buf_settle`` leaves at most 0.011 mV at the end of a write at the three corners,
+       but the storage loop's unity-gain frequency is 3.9 to 4.6 MHz, below the 20 MHz of
+       the plan; open as a budget, not as a miss of the write.
    * - R12
      - ``buffer_loop`` covered only basq_buf as a follower.
      - minor
      - Both buffer cells in the follower and storage loops, lowest margin printed.
-     - ``buffer_loop``.
+     - ``buffer_loop``: lowest margin 53.1 degrees at fast_hot, with a bus behind its
+       source switch on each follower.
    * - R13
      - ``model_agree`` had no transistor threshold errors to compare with.
      - minor
@@ -105,20 +118,24 @@ the first converter run.
      - Fast and hot at low supply. An off PMOS sits only 0.27 V above a node at 1.35 V.
      - minor
      - Hold droop is run at this crossing, and the PMOS is lengthened if it misses.
-     - The basq_tg hold bench at fast_hot with 1.62 V.
+     - The basq_tg hold bench: 0.010 mV in 2 us at fast_hot, 0.58 mV at ff, 85 C and
+       1.62 V with the PMOS at L = 0.5 um (doc/notes/tg-hold-leakage.md). Open at the low
+       supply against 0.02 mV.
    * - R15
      - Slow_cold, nodes at 0.85 to 1.0 V. A source switch sized like a write switch gives
        about 20 ns into the bus.
      - minor
      - Source and VREFN switches sized for this point.
-     - The basq_tg on-resistance sweep at slow_cold.
+     - The design benches ``tg_ron`` and ``tg_src``: a write switch reaches 37 kOhm at
+       slow_cold (7.4 ns on 200 fF), a source or reference switch 2.66 kOhm.
    * - R16
      - The multiplexer moves VIN to VSS during a hold at fast_hot, and the off sampler
        leaks about 3 nA.
      - minor
      - The sampler stays off against any VIN, with its stress rule stated as gate to
        channel and drain to source.
-     - The sampler droop bench with VIN stepped to VSS and VDD.
+     - The design bench ``sampler_droop``: at most 0.026 mV with VIN stepped to VSS or
+       VDD during a hold, at the three corners.
    * - R17
      - The bench codes missed the worst cases: (0,3,3,x) and (3,0,0,x) from the storage
        points, (1,0,0,x) and (2,3,3,x) under mismatch.
@@ -167,3 +184,28 @@ the first converter run.
      - The reference switches open at 14 with the sampler, the sources one edge after their
        writes.
      - ``ctrl_tb`` fails on a bus released on the edge of its writes, ``convert``.
+   * - R24
+     - Codes up to 2 LSB wrong at typical with every threshold within 0.28 LSB. The
+       preamplifier had a 3 MHz bandwidth, so a threshold that had just moved by a share
+       still looked like its old value at the strobe 156 ns later.
+     - serious
+     - The capacitors between the preamplifier outputs went from 200 fF to about 35 fF:
+       11 to 17 MHz, 0.12 to 0.16 mV rms of input noise.
+     - The design benches ``comp_speed`` (4.6 to 6.2 ns for 0.2 mV, the input stepping
+       25 ns before the strobe) and ``comp_noise``, ``convert`` (doc/notes/comp-preamp-bandwidth.md).
+   * - R25
+     - 1.36 mA in sleep at fast_hot. ngspice folds names to lower case, so every switch
+       driver in the SPICE levels had its input shorted to its output, and in power-down the
+       drivers on PD held the line at mid-rail.
+     - serious
+     - The driven nets carry the suffix ``_d``; ``tools/netcase.py`` finds names that fold to
+       one node.
+     - ``make netlists`` and ``tests/test_netcase.py``, ``sleep`` (doc/notes/levels-folded-names.md).
+   * - R26
+     - With the drivers separated, every threshold rose by about 0.25 LSB a cycle, to
+       0.95 LSB in cycle 4 at typical. Six to eight write switches open on one bus at once,
+       and their channel charge moves the bare bus while they are still partly on.
+     - serious
+     - A 1 pF capacitor on each bus.
+     - The tg_charge bench with six switches on one bus (0.31 mV on 85 fF, 0.11 mV on 1 pF),
+       ``convert``, ``buffer_loop`` with the bus behind its source switch.

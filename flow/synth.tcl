@@ -13,8 +13,9 @@ dfflibmap -liberty $liberty
 abc -liberty $liberty -dont_use *lpflow* -dont_use *probe*
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 setundef -zero
-insbuf -buf sky130_fd_sc_hd__buf_2 A X
 splitnets -ports
+# drop internal aliases first, so that buffers go only where one net drives two ports
 opt_clean -purge
+insbuf -buf sky130_fd_sc_hd__buf_2 A X
 stat -liberty $liberty
 write_verilog -noattr -noexpr $out

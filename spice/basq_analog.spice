@@ -5,8 +5,8 @@
 + SH0 SH1 SH2 SH3 MIDSEL0 MIDSEL1 REFSW AZ PD SAMPLE STROBE VDD VSS
 
 * sampler
-XSAMP VIN VS sample sample_b pd_s pd_s_b VDD VSS basq_sampler
-XDSAMP SAMPLE sample sample_b VDD VSS basq_drv
+XSAMP VIN VS sample_d sample_b pd_s pd_s_b VDD VSS basq_sampler
+XDSAMP SAMPLE sample_d sample_b VDD VSS basq_drv
 XDPDS PD pd_s pd_s_b VDD VSS basq_drv
 
 * reference generator

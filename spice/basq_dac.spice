@@ -19,15 +19,21 @@ XUP BUS_T BUS_B TH1 out_ul WR4 WR5 SRC4 SRC5 SH2 AZ PD IB4 IB5 VDD VSS basq_quar
 XDOWN BUS_B BUS_T TH2 out_dh WR7 WR6 SRC7 SRC6 SH3 AZ PD IB7 IB6 VDD VSS basq_quarter
 
 * reference switches
-XRT VREFP BUS_T refsw refsw_b VDD VSS basq_tg_src
-XRB VREFN BUS_B refsw refsw_b VDD VSS basq_tg_src
-XDREF REFSW refsw refsw_b VDD VSS basq_drv
+XRT VREFP BUS_T refsw_d refsw_b VDD VSS basq_tg_src
+XRB VREFN BUS_B refsw_d refsw_b VDD VSS basq_tg_src
+XDREF REFSW refsw_d refsw_b VDD VSS basq_drv
 
 * MID multiplexer from the generator's a buffer
 XML out_la MID midsel_l midsel_l_b VDD VSS basq_tg
 XMR out_ra MID midsel_r midsel_r_b VDD VSS basq_tg
 XDML MIDSEL0 midsel_l midsel_l_b VDD VSS basq_drv
 XDMR MIDSEL1 midsel_r midsel_r_b VDD VSS basq_drv
+
+* bus capacitors: up to eight write switches open on one bus at once, and on a bare bus their
+* channel charge moved the bus while they were still partly on, leaving 0.4 to 0.5 mV on every
+* written node (tg_charge with six switches on one bus: 0.31 mV on 85 fF, 0.11 mV on 1 pF)
+XCBT BUS_T VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
+XCBB BUS_B VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
 
 * wire load estimate
 CWBT BUS_T VSS 40f

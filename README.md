@@ -45,6 +45,22 @@ After RST_N or PD is released, the controller waits 64 cycles (2 us) for the bia
 buffers, then raises READY and starts converting. The first DVALID follows about 4 us after
 the release.
 
+## Frame
+
+A conversion is one frame of 64 CLK edges, numbered from the edge that starts it. Cycle k of
+the four starts at edge b = 15 + 14 (k - 1).
+
+| edges | what happens |
+|---|---|
+| 0 to 12 | every node is written from its bus, the sampler tracks VIN, the comparators auto-zero until edge 12 |
+| 13 | the write switches open |
+| 14 | the reference and sampler switches open, VS is held |
+| b to b+5 | the generating pair and both quarters share; the comparators strobe at b+5 |
+| b+6 | the three decisions are registered, and q is decoded from the registers alone |
+| b+7 to b+13 | two levels are driven onto BUS_T and BUS_B; the buses stay driven one edge past the writes |
+| b+8 to b+12 | the other nodes are written from the buses |
+| 0 of the next frame | DOUT takes the code and DVALID is high for one cycle |
+
 ## Layout of the repository
 
 | folder | content |

@@ -1,0 +1,14 @@
+# basq_comp: preamplifier too slow for a threshold that has just moved
+
+With 200 fF capacitors CDA and CDB between the preamplifier outputs, the whole converter at typical gave
+codes up to 2 LSB wrong (convert at typical, schematic), with every threshold within 0.28 LSB of its ideal.
+Printing VS and the three thresholds at each strobe showed the wrong decisions all at 2.3 to 3.5 mV from a
+threshold, each in the direction from which that threshold had just come: a quarter node written to VREFN
+and shared up to 0.975 V still looked low to its comparator. The comparator noise bench put the preamplifier
+bandwidth at 3.0 MHz, a time constant of 53 ns, while a threshold settles through its buffer within a few
+nanoseconds of the share edge and the strobe follows 156 ns later. The comparator speed bench, whose input
+steps 25 ns before a strobe, failed outright at typical and slow_cold.
+
+CDA and CDB are now 4 um by 4 um. The noise bench gives a bandwidth of 11 to 17 MHz and an input noise of
+0.12 to 0.16 mV rms over the three corners, inside the 0.2 mV budget; the speed bench decides 0.2 mV in
+4.6 to 6.2 ns; and the converter's codes at typical are within 1 LSB again.
