@@ -20,8 +20,11 @@ Vst st_s 0 pwl(0 0
 Raz az_s az 300
 Razb azb_s azb 300
 Rst st_s st 300
-Vpd pd 0 {vdd * off}
-Vpdb pdb 0 {vdd * (1 - off)}
+* the power-down lines come from a driver, through its output resistance
+Vpd pd_s 0 {vdd * off}
+Vpdb pdb_s 0 {vdd * (1 - off)}
+Rpd pd_s pd 300
+Rpdb pdb_s pdb 300
 
 Vinp sp 0 1.1005
 Rinp sp inp 1k
