@@ -331,7 +331,7 @@ C {lab_pin.sym} 620 970 0 1 {name=l136 lab=X}
 C {lab_pin.sym} 580 1000 0 0 {name=l137 lab=NG}
 C {lab_pin.sym} 620 1030 0 1 {name=l138 lab=VSS}
 C {lab_pin.sym} 620 1000 0 1 {name=l139 lab=VSS}
-T {second unit, beats the hold} 940 930 0 0 0.2 0.2 {}
+T {second unit, beats the pull-up} 940 930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=MSX2 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -340,22 +340,22 @@ C {lab_pin.sym} 920 970 0 1 {name=l140 lab=X}
 C {lab_pin.sym} 880 1000 0 0 {name=l141 lab=NG}
 C {lab_pin.sym} 920 1030 0 1 {name=l142 lab=VSS}
 C {lab_pin.sym} 920 1000 0 1 {name=l143 lab=VSS}
-T {weak hold, off once running} 1240 930 0 0 0.2 0.2 {}
+T {weak pull-up, always on, so only core current holds X low} 1240 930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=MSL0 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1220 1030 0 1 {name=l144 lab=XL1}
-C {lab_pin.sym} 1180 1000 0 0 {name=l145 lab=XB}
+C {lab_pin.sym} 1180 1000 0 0 {name=l145 lab=VSS}
 C {lab_pin.sym} 1220 970 0 1 {name=l146 lab=VDD}
 C {lab_pin.sym} 1220 1000 0 1 {name=l147 lab=VDD}
-T {weak hold, off once running} 1540 930 0 0 0.2 0.2 {}
+T {weak pull-up, always on: under 1 uA, L=8 in series} 1540 930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 1000 0 0 {name=MSL1 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1520 1030 0 1 {name=l148 lab=X}
-C {lab_pin.sym} 1480 1000 0 0 {name=l149 lab=XB}
+C {lab_pin.sym} 1480 1000 0 0 {name=l149 lab=VSS}
 C {lab_pin.sym} 1520 970 0 1 {name=l150 lab=XL1}
 C {lab_pin.sym} 1520 1000 0 1 {name=l151 lab=VDD}
 T {arms start-up in power-down} 1840 930 0 0 0.2 0.2 {}

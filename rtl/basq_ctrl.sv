@@ -4,7 +4,8 @@
 // bits each: the reference blocks share, the three comparators strobe, their decisions
 // are registered, and two of the five levels are copied onto the buses for the next
 // cycle. PD acts without the clock: it sets the sleep synchronizer, which holds every
-// other register in reset and gates their clock, and a 64-cycle wait follows its release.
+// other register in reset and gates their clock, and a 64-cycle wait follows its release,
+// in which the switches hold the sample phase.
 
 module basq_ctrl #(
     parameter int CYCLES = 4,  // 2 to 4
@@ -191,9 +192,12 @@ module basq_ctrl #(
 
   controls_t controls, controls_next;
 
+  // During the wake-up wait the switches hold the pattern of edge 0: the buses carry VREFP
+  // and VREFN into every node, the buffers store their offsets and the comparators
+  // auto-zero, so the first frame starts from written nodes and settled buffers.
   always_comb begin
-    controls_next = '0;
     if (running_next) controls_next = decode(int'(phase_next), q);
+    else controls_next = decode(0, q);
   end
 
   always_ff @(posedge gclk or posedge asleep) begin

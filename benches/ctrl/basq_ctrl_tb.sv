@@ -108,6 +108,15 @@ module basq_ctrl_tb;
     if (pd && !pd_analog) fail("analog power-down not asserted with PD");
   end
 
+  // The wake-up wait holds the sample phase, so the first frame starts from written
+  // nodes and settled buffers
+  always @(negedge clk) begin
+    if (!dut.asleep && !dut.running && dut.wake_count != 0 &&
+        !(sample && autozero && refsw && !strobe && write == 8'hff && source == 8'h00 &&
+          share == 4'h0 && midsel == 2'b01))
+      fail("the wake-up wait does not hold the sample phase");
+  end
+
   // A bus stays driven while its writes open
   logic [7:0] write_last = '0, source_last = '0;
   logic refsw_last = 1'b0;

@@ -39,12 +39,14 @@ for i in range(11):
 
 # start-up
 s.mos(n, 'MSX', P['wn'], P['ln'], 'X', 'NG', 'VSS', 'VSS', 'senses core current')
-s.mos(n, 'MSX2', P['wn'], P['ln'], 'X', 'NG', 'VSS', 'VSS', 'second unit, beats the hold')
+s.mos(n, 'MSX2', P['wn'], P['ln'], 'X', 'NG', 'VSS', 'VSS', 'second unit, beats the pull-up')
 nl = int(P['nl'])
 for j in range(nl):
     top = 'VDD' if j == 0 else f'XL{j}'
     bot = 'X' if j == nl - 1 else f'XL{j+1}'
-    s.mos(p, f'MSL{j}', P['wl'], P['ll'], bot, 'XB', top, 'VDD', 'weak hold, off once running')
+    note = ('weak pull-up, always on, so only core current holds X low' if j == 0
+            else 'weak pull-up, always on: under 1 uA, L=8 in series')
+    s.mos(p, f'MSL{j}', P['wl'], P['ll'], bot, 'VSS', top, 'VDD', note)
 s.mos(p, 'MSR', 0.42, 0.15, 'X', 'PDB', 'VDD', 'VDD', 'arms start-up in power-down')
 s.cap('CS1', 4, 4, 'X', 'VDD', 'X follows a supply ramp')
 s.cap('CS2', 4, 4, 'XB', 'VSS', 'XB stays low on a ramp')

@@ -42,7 +42,8 @@ RESULTS_TABLE
 | READY | out | high while awake and converting |
 
 After RST_N or PD is released, the controller waits 64 cycles (2 us) for the bias and the
-buffers, then raises READY and starts converting. The first DVALID follows about 4 us after
+buffers, with the switches in the sample phase so that every node is written and every buffer
+stores its offset, then raises READY and starts converting. The first DVALID follows about 4 us after
 the release.
 
 ## Frame
