@@ -310,8 +310,8 @@ C {lab_pin.sym} 620 970 0 1 {name=l130 lab=OUT}
 C {lab_pin.sym} 580 1000 0 0 {name=l131 lab=ST1}
 C {lab_pin.sym} 620 1030 0 1 {name=l132 lab=VSS}
 C {lab_pin.sym} 620 1000 0 1 {name=l133 lab=VSS}
-T {class-A load} 940 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1000 0 0 {name=MP7 L=1 W=28 nf=14 mult=1 model=pfet_01v8 spiceprefix=X
+T {class-A load, slews a 2 pF bus in time (buf_bus)} 940 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1000 0 0 {name=MP7 L=1 W=48 nf=24 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

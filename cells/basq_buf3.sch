@@ -740,7 +740,7 @@ C {lab_pin.sym} 1220 2470 0 1 {name=l322 lab=OUT}
 C {lab_pin.sym} 1180 2500 0 0 {name=l323 lab=ST1}
 C {lab_pin.sym} 1220 2530 0 1 {name=l324 lab=VSS}
 C {lab_pin.sym} 1220 2500 0 1 {name=l325 lab=VSS}
-T {class-A load} 1540 2430 0 0 0.2 0.2 {}
+T {class-A load, slews a 2 pF bus in time (buf_bus)} 1540 2430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 2500 0 0 {name=MP7 L=1 W=34 nf=17 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

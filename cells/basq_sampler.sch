@@ -258,106 +258,115 @@ C {lab_pin.sym} 1520 720 0 1 {name=l107 lab=P}
 C {lab_pin.sym} 1480 750 0 0 {name=l108 lab=G}
 C {lab_pin.sym} 1520 780 0 1 {name=l109 lab=CB}
 C {lab_pin.sym} 1520 750 0 1 {name=l110 lab=VSS}
-T {cascode, Vds at most VIN} 1840 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 750 0 0 {name=MGC L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {pulls P to VIN when VIN is too high for MNP1} 1840 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 750 0 0 {name=MPP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1820 720 0 1 {name=l111 lab=G}
-C {lab_pin.sym} 1780 750 0 0 {name=l112 lab=VDD}
-C {lab_pin.sym} 1820 780 0 1 {name=l113 lab=GC}
-C {lab_pin.sym} 1820 750 0 1 {name=l114 lab=VSS}
-T {strong, fast turn-off} 2140 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 750 0 0 {name=MGD L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1820 780 0 1 {name=l111 lab=P}
+C {lab_pin.sym} 1780 750 0 0 {name=l112 lab=TRB}
+C {lab_pin.sym} 1820 720 0 1 {name=l113 lab=CB}
+C {lab_pin.sym} 1820 750 0 1 {name=l114 lab=NW}
+T {cascode, Vds at most VIN} 2140 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 750 0 0 {name=MGC L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2120 720 0 1 {name=l115 lab=GC}
-C {lab_pin.sym} 2080 750 0 0 {name=l116 lab=TRB}
-C {lab_pin.sym} 2120 780 0 1 {name=l117 lab=VSS}
+C {lab_pin.sym} 2120 720 0 1 {name=l115 lab=G}
+C {lab_pin.sym} 2080 750 0 0 {name=l116 lab=VDD}
+C {lab_pin.sym} 2120 780 0 1 {name=l117 lab=GC}
 C {lab_pin.sym} 2120 750 0 1 {name=l118 lab=VSS}
-T {holds cascode source at VDD} 40 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MGP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {strong, fast turn-off} 40 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MGD L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 1030 0 1 {name=l119 lab=GC}
+C {lab_pin.sym} 20 970 0 1 {name=l119 lab=GC}
 C {lab_pin.sym} -20 1000 0 0 {name=l120 lab=TRB}
-C {lab_pin.sym} 20 970 0 1 {name=l121 lab=VDD}
-C {lab_pin.sym} 20 1000 0 1 {name=l122 lab=VDD}
-T {minimum, little coupling of VIN steps} 340 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1000 0 0 {name=MS1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 20 1030 0 1 {name=l121 lab=VSS}
+C {lab_pin.sym} 20 1000 0 1 {name=l122 lab=VSS}
+T {holds cascode source at VDD} 340 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1000 0 0 {name=MGP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 970 0 1 {name=l123 lab=VIN}
-C {lab_pin.sym} 280 1000 0 0 {name=l124 lab=G}
-C {lab_pin.sym} 320 1030 0 1 {name=l125 lab=MID}
-C {lab_pin.sym} 320 1000 0 1 {name=l126 lab=VSS}
-T {low Vt, minimum, sets pedestal} 640 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1000 0 0 {name=MS2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 320 1030 0 1 {name=l123 lab=GC}
+C {lab_pin.sym} 280 1000 0 0 {name=l124 lab=TRB}
+C {lab_pin.sym} 320 970 0 1 {name=l125 lab=VDD}
+C {lab_pin.sym} 320 1000 0 1 {name=l126 lab=VDD}
+T {minimum, little coupling of VIN steps} 640 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1000 0 0 {name=MS1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 970 0 1 {name=l127 lab=MID}
+C {lab_pin.sym} 620 970 0 1 {name=l127 lab=VIN}
 C {lab_pin.sym} 580 1000 0 0 {name=l128 lab=G}
-C {lab_pin.sym} 620 1030 0 1 {name=l129 lab=VS}
+C {lab_pin.sym} 620 1030 0 1 {name=l129 lab=MID}
 C {lab_pin.sym} 620 1000 0 1 {name=l130 lab=VSS}
-T {holds middle node at VDD against VIN steps} 940 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1000 0 0 {name=MM L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {low Vt, minimum, sets pedestal} 940 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1000 0 0 {name=MS2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 1030 0 1 {name=l131 lab=MID}
-C {lab_pin.sym} 880 1000 0 0 {name=l132 lab=MMG}
-C {lab_pin.sym} 920 970 0 1 {name=l133 lab=MMS}
-C {lab_pin.sym} 920 1000 0 1 {name=l134 lab=VDD}
-T {no leakage path to VIN in power-down} 1240 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=MMP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 920 970 0 1 {name=l131 lab=MID}
+C {lab_pin.sym} 880 1000 0 0 {name=l132 lab=G}
+C {lab_pin.sym} 920 1030 0 1 {name=l133 lab=VS}
+C {lab_pin.sym} 920 1000 0 1 {name=l134 lab=VSS}
+T {holds middle node at VDD against VIN steps} 1240 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=MM L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 1030 0 1 {name=l135 lab=MMS}
-C {lab_pin.sym} 1180 1000 0 0 {name=l136 lab=PD}
-C {lab_pin.sym} 1220 970 0 1 {name=l137 lab=VDD}
+C {lab_pin.sym} 1220 1030 0 1 {name=l135 lab=MID}
+C {lab_pin.sym} 1180 1000 0 0 {name=l136 lab=MMG}
+C {lab_pin.sym} 1220 970 0 1 {name=l137 lab=MMS}
 C {lab_pin.sym} 1220 1000 0 1 {name=l138 lab=VDD}
-T {hold, one Cu} 1540 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1000 0 0 {name=CH0 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1500 970 0 1 {name=l139 lab=VS}
-C {lab_pin.sym} 1500 1030 0 1 {name=l140 lab=VSS}
+T {no leakage path to VIN in power-down} 1540 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1000 0 0 {name=MMP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1520 1030 0 1 {name=l139 lab=MMS}
+C {lab_pin.sym} 1480 1000 0 0 {name=l140 lab=PD}
+C {lab_pin.sym} 1520 970 0 1 {name=l141 lab=VDD}
+C {lab_pin.sym} 1520 1000 0 1 {name=l142 lab=VDD}
 T {hold, one Cu} 1840 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1000 0 0 {name=CH1 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1800 970 0 1 {name=l141 lab=VS}
-C {lab_pin.sym} 1800 1030 0 1 {name=l142 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1000 0 0 {name=CH0 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 970 0 1 {name=l143 lab=VS}
+C {lab_pin.sym} 1800 1030 0 1 {name=l144 lab=VSS}
 T {hold, one Cu} 2140 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1000 0 0 {name=CH2 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2100 970 0 1 {name=l143 lab=VS}
-C {lab_pin.sym} 2100 1030 0 1 {name=l144 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1000 0 0 {name=CH1 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 970 0 1 {name=l145 lab=VS}
+C {lab_pin.sym} 2100 1030 0 1 {name=l146 lab=VSS}
 T {hold, one Cu} 40 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1250 0 0 {name=CH3 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 1220 0 1 {name=l145 lab=VS}
-C {lab_pin.sym} 0 1280 0 1 {name=l146 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1250 0 0 {name=CH2 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 1220 0 1 {name=l147 lab=VS}
+C {lab_pin.sym} 0 1280 0 1 {name=l148 lab=VSS}
 T {hold, one Cu} 340 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1250 0 0 {name=CH4 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
-C {lab_pin.sym} 300 1220 0 1 {name=l147 lab=VS}
-C {lab_pin.sym} 300 1280 0 1 {name=l148 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1250 0 0 {name=CH3 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 1220 0 1 {name=l149 lab=VS}
+C {lab_pin.sym} 300 1280 0 1 {name=l150 lab=VSS}
 T {hold, one Cu} 640 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1250 0 0 {name=CH5 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
-C {lab_pin.sym} 600 1220 0 1 {name=l149 lab=VS}
-C {lab_pin.sym} 600 1280 0 1 {name=l150 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1250 0 0 {name=CH4 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 1220 0 1 {name=l151 lab=VS}
+C {lab_pin.sym} 600 1280 0 1 {name=l152 lab=VSS}
 T {hold, one Cu} 940 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1250 0 0 {name=CH6 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
-C {lab_pin.sym} 900 1220 0 1 {name=l151 lab=VS}
-C {lab_pin.sym} 900 1280 0 1 {name=l152 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1250 0 0 {name=CH5 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 1220 0 1 {name=l153 lab=VS}
+C {lab_pin.sym} 900 1280 0 1 {name=l154 lab=VSS}
 T {hold, one Cu} 1240 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1250 0 0 {name=CH7 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 1220 0 1 {name=l153 lab=VS}
-C {lab_pin.sym} 1200 1280 0 1 {name=l154 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1250 0 0 {name=CH6 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1220 0 1 {name=l155 lab=VS}
+C {lab_pin.sym} 1200 1280 0 1 {name=l156 lab=VSS}
 T {hold, one Cu} 1540 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1250 0 0 {name=CH8 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1500 1220 0 1 {name=l155 lab=VS}
-C {lab_pin.sym} 1500 1280 0 1 {name=l156 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1250 0 0 {name=CH7 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1500 1220 0 1 {name=l157 lab=VS}
+C {lab_pin.sym} 1500 1280 0 1 {name=l158 lab=VSS}
 T {hold, one Cu} 1840 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1250 0 0 {name=CH9 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1800 1220 0 1 {name=l157 lab=VS}
-C {lab_pin.sym} 1800 1280 0 1 {name=l158 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1250 0 0 {name=CH8 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 1220 0 1 {name=l159 lab=VS}
+C {lab_pin.sym} 1800 1280 0 1 {name=l160 lab=VSS}
+T {hold, one Cu} 2140 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1250 0 0 {name=CH9 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 1220 0 1 {name=l161 lab=VS}
+C {lab_pin.sym} 2100 1280 0 1 {name=l162 lab=VSS}

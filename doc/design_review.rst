@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had not written it. Each row is a
 fault that they showed with a concrete case, the fix that went into the plan, and the run
 that covers it now. "Open" means the covering run does not exist yet or misses its target.
-Cases R20 to R22 came from a second reading of the plan and the specification, and R23 to R26
+Cases R20 to R22 came from a second reading of the plan and the specification, and R23 to R30
 from runs of the converter.
 
 .. list-table::
@@ -24,7 +24,9 @@ from runs of the converter.
      - Fixed edge order: storage ends at 12, reference and write switches open at 13, the
        sampler at 14, shares close at 15, and cycle 4's shares open at 63.
      - ``ctrl_tb`` checks the frame against an ideal generator. ``convert`` writes one
-       frame's controls for the plot in ``doc/plots``.
+       frame's controls; ``doc/plots/frame_controls.png`` plots the first frame of
+       ``signoff sim signoff/basq.toml convert --corner typical`` (schematic, made by
+       ``tools/plot_frame.py``).
    * - R2
      - Code 198, cycle 1. A bus source connected on the edge where UP's share opened, and
        the floating bus kicked UP lo's buffer (about 1.1 mV).
@@ -83,8 +85,9 @@ from runs of the converter.
      - serious
      - Every preamplifier is auto-zeroed in the sample phase, at most 0.3 mV rms residual.
      - The design bench ``comp_offset``: 0.002 to 0.09 mV without mismatch at the three
-       corners; with 20 mismatch samples at typical the spread is COMP_MC_SIGMA mV rms,
-       open against 0.3 mV. The model is not built yet.
+       corners; with 20 mismatch samples at typical (seed 1) the residual is 0.48 to
+       0.51 mV rms at 0.85, 1.10 and 1.35 V, open against 0.3 mV
+       (doc/notes/comp-offset-mismatch.md). The model is not built yet.
    * - R10
      - Code 2, cycle 4. Offset storage in the feedback path leaves the inverting input on
        the storage capacitor, so the follower's gain is 1 + Cp/C_os (about 1 mV).
@@ -107,8 +110,8 @@ from runs of the converter.
      - ``buffer_loop`` covered only basq_buf as a follower.
      - minor
      - Both buffer cells in the follower and storage loops, lowest margin printed.
-     - ``buffer_loop``: lowest margin 53.1 degrees at fast_hot, with a bus behind its
-       source switch on each follower.
+     - ``buffer_loop``: lowest margin 61.3 degrees at fast_hot, with a bus behind its
+       source switch on each follower (design run of buf.toml, schematic, after R30).
    * - R13
      - ``model_agree`` had no transistor threshold errors to compare with.
      - minor
@@ -134,7 +137,7 @@ from runs of the converter.
      - minor
      - The sampler stays off against any VIN, with its stress rule stated as gate to
        channel and drain to source.
-     - The design bench ``sampler_droop``: at most 0.026 mV with VIN stepped to VSS or
+     - The design bench ``sampler_droop``: at most 0.009 mV with VIN stepped to VSS or
        VDD during a hold, at the three corners.
    * - R17
      - The bench codes missed the worst cases: (0,3,3,x) and (3,0,0,x) from the storage
@@ -209,3 +212,38 @@ from runs of the converter.
      - A 1 pF capacitor on each bus.
      - The tg_charge bench with six switches on one bus (0.31 mV on 85 fF, 0.11 mV on 1 pF),
        ``convert``, ``buffer_loop`` with the bus behind its source switch.
+   * - R27
+     - Code 255 for every input at slow_cold. The start-up's sense node had its pull-up gated
+       by its own inverse, so with the core off both sides were leakage, and at ss and -40 C
+       the bias stayed at 2.5 pA with the kick off.
+     - serious
+     - The pull-up is always on (about 1 uA at fast_hot), so only core current ends the kick.
+     - ``convert`` at slow_cold, ``bias_start``, a transient of basq_bias started in the stuck
+       state (doc/notes/bias-false-state-cold.md).
+   * - R28
+     - ``refgen_mc`` sample 2 at typical, first frame 29 LSB off. The switches were all open
+       during the wake-up wait, so the nodes floated at whatever they held (0.26 V here, below
+       the buffers' input range) and the buffers needed more than the first sample phase to
+       come back.
+     - serious
+     - The wait holds the sample phase of edge 0: the buses carry VREFP and VREFN into every
+       node, the buffers store their offsets and the comparators auto-zero.
+     - ``ctrl_tb`` fails on a wait without the sample phase, ``refgen_mc``, ``wake``.
+   * - R29
+     - Codes 53 LSB wrong at slow_cold. With VIN at 1.23 V or 1.35 V the sampler's boost stopped
+       half-way (G at 1.71 V, CT at 2.39 V), because the NMOS that pull MT2's gate P to the
+       capacitor bottom lose their drive at a high VIN while MPC still pulls P up. VS kept the
+       previous frame's input.
+     - serious
+     - A PMOS from P to the capacitor bottom, gated by TRB, whose drive grows with VIN.
+     - ``convert`` at slow_cold, the sampler design benches at three corners
+       (doc/notes/sampler-bootstrap-stuck.md).
+   * - R30
+     - Thresholds 2.3 to 2.9 LSB low at slow_cold after q = 3 in cycle 1. UP's 1-Cu buffer
+       slewed 0.375 V onto BUS_B, still at VREFN, with only its class-A load pulling up; ST1
+       fell to ground, the bus overshot by 190 mV and was 6 mV short when the writes opened.
+     - serious
+     - The class-A load of basq_buf went from 14 to 24 mirror units (about 64 uA more for the
+       six buffers at typical).
+     - The design bench ``buf_bus`` (0.005 to 0.018 mV left at the three corners, was 4.7 mV at
+       slow_cold), ``convert`` at slow_cold (doc/notes/buf-bus-slew.md).

@@ -15,7 +15,7 @@ BUF = dict(wn=2, ln=4, wp=2, lp=1, wpcas=0.42, lpcas=2, wncas=0.42, lncas=4,
            win=10, lin=1, nfin=2, wina=0.42, lina=2,
            nfold=5, wpc=4, wnc=2, wmir=1, lmir=1,
            wsw=1, wswp=1, wca=9.85, wcc=13, lrz=14,
-           wn7=20, ln7=0.5, nf7=4, np7=14)
+           wn7=20, ln7=0.5, nf7=4, np7=24)
 
 # three input units on a 3-Cu node, stronger second stage for the second comparator
 BUF3 = dict(BUF, wcc=22.8, lrz=6, np7=17, wn7=24)
@@ -76,7 +76,7 @@ def build(cell, units, p):
 
     # second stage
     s.mos(NL, 'MN7', p['wn7'], p['ln7'], 'OUT', 'ST1', 'VSS', 'VSS', 'second stage, gm2 for 1.3 pF', nf=p['nf7'])
-    s.mos(P, 'MP7', p['np7'] * wp, lp, 'OUT', 'PB', 'VDD', 'VDD', 'class-A load', nf=p['np7'])
+    s.mos(P, 'MP7', p['np7'] * wp, lp, 'OUT', 'PB', 'VDD', 'VDD', 'class-A load, slews a 2 pF bus in time (buf_bus)', nf=p['np7'])
 
     # power-down clamps
     s.mos(N, 'MD0', 0.42, 0.15, 'IBIAS', 'PD', 'VSS', 'VSS', 'power-down clamp')

@@ -47,6 +47,7 @@ s.mos(P, 'MT2', 0.42, 0.5, 'G', 'P', 'CT', 'NW', 'weak, G falls before CT follow
 s.mos(P, 'MPC', 0.42, 0.5, 'P', 'G', 'CT', 'NW', 'turns MT2 off as G falls, weak')
 s.mos(N, 'MNP1', 1, 0.15, 'P', 'TR', 'CB', 'VSS', 'starts the boost, beats MPC')
 s.mos(N, 'MNP2', 0.42, 0.15, 'P', 'G', 'CB', 'VSS', 'holds P on VIN')
+s.mos(P, 'MPP', 0.42, 0.15, 'P', 'TRB', 'CB', 'NW', 'pulls P to VIN when VIN is too high for MNP1')
 s.mos(N, 'MGC', 2, 0.15, 'G', 'VDD', 'GC', 'VSS', 'cascode, Vds at most VIN')
 s.mos(N, 'MGD', 2, 0.15, 'GC', 'TRB', 'VSS', 'VSS', 'strong, fast turn-off')
 s.mos(P, 'MGP', 0.42, 0.15, 'GC', 'TRB', 'VDD', 'VDD', 'holds cascode source at VDD')
