@@ -17,7 +17,7 @@ VVIN vin_src 0 1.100977
 
 .control
 set num_threads=1
-save vdd#branch vrefp#branch vrefn#branch dvalid
+save vdd vdd#branch vrefp#branch vrefn#branch dvalid
 tran 0.5n 6.3u 0 4n
 
 * the second frame, 4.145 to 6.145 us
