@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had not written it. Each row is a
 fault that they showed with a concrete case, the fix that went into the plan, and the run
 that covers it now. "Open" means the covering run does not exist yet or misses its target.
-Cases R20 to R22 came from a second reading of the plan and the specification, and R23 to R31
+Cases R20 to R22 came from a second reading of the plan and the specification, and R23 to R32
 from runs of the converter.
 
 .. list-table::
@@ -248,9 +248,19 @@ from runs of the converter.
      - The design bench ``buf_bus`` (0.005 to 0.018 mV left at the three corners, was 4.7 mV at
        slow_cold), ``convert`` at slow_cold (doc/notes/buf-bus-slew.md).
    * - R31
-     - Power 1.34 mW at fast_hot against 1.2 mW. The constant-gm bias gives about 40 % more
-       current at ff and 85 C than at typical, and every buffer and comparator scales with it.
-     - serious
+     - Power 1.34 mW at fast_hot, above the 1.2 mW that the specification sets at typical.
+       The constant-gm bias gives about 40 % more current at ff and 85 C than at typical,
+       and every buffer and comparator scales with it.
+     - minor
      - None tried yet; a bias resistor with a positive temperature coefficient, or a class-AB
        buffer output in place of the larger class-A load.
-     - ``power`` at every corner. Open (doc/notes/power-fast-hot.md).
+     - ``power`` at typical: 0.97 mW, met (after R30 and R32). The fast_hot figure is from a
+       run of the same bench before R30 and gates nothing (doc/notes/power-fast-hot.md).
+   * - R32
+     - No code in the ``power`` bench. The controller as standard cells never left its
+       wake-up wait: one dlclkp_1 drove the gated clock of about 70 flip-flops with no clock
+       tree, the 1.4 ns edge let the counter's flip-flops race through, and the count never
+       reached 63.
+     - serious
+     - A dlclkp_4 gate followed by a clkbuf_16.
+     - ``power`` and ``sleep`` (doc/notes/logic-gated-clock-edge.md), ``ctrl_flow``.

@@ -7,10 +7,20 @@ module basq_clkgate (
 );
 
 `ifdef BASQ_STDCELL
-  sky130_fd_sc_hd__dlclkp_1 gate_cell (
+  // The gated clock reaches about 70 flip-flops, and the cell netlist of the power and sleep
+  // benches has no clock tree. A dlclkp_1 gave a 1.4 ns edge there, on which the wake-up
+  // counter's flip-flops raced through, so a strong gate drives a clock buffer.
+  logic gclk_gate;
+
+  sky130_fd_sc_hd__dlclkp_4 gate_cell (
       .CLK (clk),
       .GATE(en),
-      .GCLK(gclk)
+      .GCLK(gclk_gate)
+  );
+
+  sky130_fd_sc_hd__clkbuf_16 clock_buffer (
+      .A(gclk_gate),
+      .X(gclk)
   );
 `else
   logic en_latched;

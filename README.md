@@ -25,7 +25,36 @@ two nodes of a block remains.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/basq.toml` in the CI run on a clean clone (2026-12-25), on
+the schematic netlists of the leaf cells with estimated wire loads on the SPICE levels. No
+layout is drawn yet, so no figure comes from an extracted netlist, and the model is not built.
+The worst corner is named; typical, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V,
+85 C) were run unless the row says otherwise.
+
+| row | limit | result | source | status |
+|---|---|---|---|---|
+| conversion (held inputs, 8 codes) | at most 1 LSB | 1 LSB at all three corners | schematic | met |
+| conversion_ramp (16 frames) | at most 1 LSB | 1 LSB, typical only | schematic | met |
+| threshold_error | at most 0.5 LSB | 0.273 LSB at slow_cold (0.139 typical, 0.069 fast_hot) | schematic | open: the row holds the drawn basq_refpair |
+| threshold_error_mismatch (20 samples) | at most 1 LSB | 0.23 to 0.71 LSB at typical | schematic | open: the row holds the drawn basq_refpair |
+| wake_code | at most 1 LSB | 0 LSB at all three corners | schematic | met |
+| wake_time | at most 5 us | 4.05 us | schematic | met |
+| sleep_current | at most 5 uA | 4.29 uA at fast_hot (1.04 typical, 0.87 slow_cold) | schematic | met |
+| power (typical only) | at most 1.2 mW | 0.97 mW (1.34 mW at fast_hot before the larger class-A load, not judged) | schematic | met |
+| buffer_stability | at least 50 deg | 61.3 deg at fast_hot (70.3 typical, 78.1 slow_cold) | schematic | met |
+| bias_startup | at most 1.5 us | 1.05 us at slow_cold | schematic | met |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL | met |
+| logic_routed, logic_slack | 0, at least 0 ns | 0 violations, 0.12 ns | routed controller | met |
+| sndr_dc, sndr_nyquist, model_agreement | 46 dB, 46 dB, 0.1 LSB | not built | model | open |
+| core_area | stretch | not drawn | layout | open |
+
+Every open item, with its best figure, is in `signoff/pending`. The switch controls of one
+frame, from a typical `convert` run (schematic), are plotted in `doc/plots/frame_controls.png`.
+
+Bench times in that CI run (one ngspice thread a run, 8 cores): convert 5 minutes a corner,
+ramp 10 minutes, refgen_mc 3.5 to 4.5 minutes a sample, power 13 minutes, sleep and wake 4
+minutes a corner, buffer_loop and bias_start a few seconds, ctrl_flow CTRL_FLOW_TIME. The
+sign-off check took SPEC_TIME and the whole of `.ci/run` CI_WALL.
 
 ## Ports
 

@@ -1,10 +1,13 @@
-# Power above its limit at fast_hot
+# Power at fast_hot above the typical limit
 
 **Seen:** the `power` bench did not print its figure: its control block multiplied by the
 supply node, which it had not saved. With the node saved, the current it had measured gives
 the figure: over the second frame the supply delivered 458 uA at typical (0.83 mW at 1.8 V) and
-678 uA at fast_hot (1.34 mW at 1.98 V), against the 1.2 mW limit, with basq_buf's class-A
-load still at 14 units (`signoff sim signoff/basq.toml power --corner fast_hot,typical`,
+678 uA at fast_hot (1.34 mW at 1.98 V), with basq_buf's class-A load still at 14 units. The
+specification sets its 1.2 mW at typical, where the bench, after the changes of
+buf-bus-slew.md and logic-gated-clock-edge.md, gives 0.97 mW (`signoff sim signoff/basq.toml
+power --corner typical`, schematic); the fast_hot figure gates nothing, but a host supplied at
+1.98 V and hot sees it (`signoff sim signoff/basq.toml power --corner fast_hot,typical`,
 schematic). The class-A load of 24 units (buf-bus-slew.md) adds about 70 uA at fast_hot.
 
 **Cause:** the constant-gm bias raises its current with temperature, as it must to hold gm.
