@@ -25,7 +25,7 @@ two nodes of a block remains.
 
 ## Results
 
-Figures from `signoff run signoff/basq.toml` in the CI run on a clean clone (2026-12-25), on
+Figures from `signoff run signoff/basq.toml` in the CI run on a clean clone of commit 7e81f47 (2026-12-25), on
 the schematic netlists of the leaf cells with estimated wire loads on the SPICE levels. No
 layout is drawn yet, so no figure comes from an extracted netlist, and the model is not built.
 The worst corner is named; typical, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V,
@@ -39,8 +39,8 @@ The worst corner is named; typical, slow_cold (ss, 1.62 V, -40 C) and fast_hot (
 | threshold_error_mismatch (20 samples) | at most 1 LSB | 0.23 to 0.71 LSB at typical | schematic | open: the row holds the drawn basq_refpair |
 | wake_code | at most 1 LSB | 0 LSB at all three corners | schematic | met |
 | wake_time | at most 5 us | 4.05 us | schematic | met |
-| sleep_current | at most 5 uA | 4.29 uA at fast_hot (1.04 typical, 0.87 slow_cold) | schematic | met |
-| power (typical only) | at most 1.2 mW | 0.97 mW (1.34 mW at fast_hot before the larger class-A load, not judged) | schematic | met |
+| sleep_current | at most 5 uA | 4.23 uA at fast_hot (1.10 typical, 0.87 slow_cold) | schematic | met |
+| power (typical only) | at most 1.2 mW | 0.97 mW; fast_hot is not judged (1.34 mW in a `signoff sim` run before the larger class-A load, doc/notes/power-fast-hot.md) | schematic | met |
 | buffer_stability | at least 50 deg | 61.3 deg at fast_hot (70.3 typical, 78.1 slow_cold) | schematic | met |
 | bias_startup | at most 1.5 us | 1.05 us at slow_cold | schematic | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL | met |
@@ -51,10 +51,11 @@ The worst corner is named; typical, slow_cold (ss, 1.62 V, -40 C) and fast_hot (
 Every open item, with its best figure, is in `signoff/pending`. The switch controls of one
 frame, from a typical `convert` run (schematic), are plotted in `doc/plots/frame_controls.png`.
 
-Bench times in that CI run (one ngspice thread a run, 8 cores): convert 5 minutes a corner,
-ramp 10 minutes, refgen_mc 3.5 to 4.5 minutes a sample, power 13 minutes, sleep and wake 4
-minutes a corner, buffer_loop and bias_start a few seconds, ctrl_flow CTRL_FLOW_TIME. The
-sign-off check took SPEC_TIME and the whole of `.ci/run` CI_WALL.
+Bench times in that CI run (one ngspice thread a run, 8 cores, runs side by side): convert
+4.5 to 5 minutes a corner, ramp 8.5 minutes, refgen_mc 3.5 to 4.5 minutes a sample, power 13
+minutes, sleep 3.5 minutes and wake 3 minutes a corner, ctrl_flow 2.5 minutes, buffer_loop,
+bias_start and the controller benches a few seconds. The sign-off check took 1511 s and the
+whole of `.ci/run` 1531 s.
 
 ## Ports
 
