@@ -13,16 +13,8 @@ basq_buf writing a cycle-1 level onto a bus that still holds the far reference
 vdd vdd 0 {vdd}
 vpd pd 0 0
 vpdb pdb 0 {vdd}
-xbias ib_up ib_dn ibx2 ibx3 ibx4 ibx5 ibx6 ibx7 ibx8 ibx9 ibx10 pd pdb vdd 0 basq_bias
-vx2 ibx2 0 0
-vx3 ibx3 0 0
-vx4 ibx4 0 0
-vx5 ibx5 0 0
-vx6 ibx6 0 0
-vx7 ibx7 0 0
-vx8 ibx8 0 0
-vx9 ibx9 0 0
-vx10 ibx10 0 0
+* the two buffers take two outputs of basq_bias; the other nine sink into ground
+xbias ib_up ib_dn 0 0 0 0 0 0 0 0 0 pd pdb vdd 0 basq_bias
 
 * storage until edge 12, reference switch until edge 13, source from b+7, writes b+8 to b+12
 vaz az_s 0 pwl(0 {vdd} {12*tclk} {vdd} {12*tclk+te} 0)
