@@ -228,7 +228,8 @@ from runs of the converter.
      - serious
      - The wait holds the sample phase of edge 0: the buses carry VREFP and VREFN into every
        node, the buffers store their offsets and the comparators auto-zero.
-     - ``ctrl_tb`` fails on a wait without the sample phase, ``refgen_mc``, ``wake``.
+     - ``ctrl_tb`` fails on a wait without the sample phase, ``refgen_mc``, ``wake``
+       (doc/notes/ctrl-wake-sample-phase.md).
    * - R29
      - Codes 53 LSB wrong at slow_cold. With VIN at 1.23 V or 1.35 V the sampler's boost stopped
        half-way (G at 1.71 V, CT at 2.39 V), because the NMOS that pull MT2's gate P to the
