@@ -1,6 +1,5 @@
 * Bench fixture: the SPICE levels, supply, bench reference, clock and input resistance
 
-.include $ROOT/spice/basq_mid.spice
 .include $ROOT/spice/basq_refpair.spice
 .include $ROOT/spice/basq_quarter.spice
 .include $ROOT/spice/basq_dac.spice

@@ -39,7 +39,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save refp_src refn_src vin_src xana.vs xana.th1 xana.mid xana.th2 xana.strobe1 dvalid d7 d6 d5 d4 d3 d2 d1 d0
-tran 0.2n 14.3u 0 2n
+* Every node starts at 0 V as the supply switches on (uic), so no sample depends on how an
+* operating point with open switches and floating nodes happened to converge.
+tran 0.2n 14.3u 0 2n uic
 let refp = v(refp_src)
 let refn = v(refn_src)
 let vin = v(vin_src)

@@ -13,8 +13,10 @@ VREFP, VREFN = 1.35, 0.85
 LSB = (VREFP - VREFN) / 256
 
 
-def synthetic_run(codes, offsets=None, kickback=0.0, step=1e-9):
+def synthetic_run(codes, offsets=None, kickback=0.0, step=1e-9, vs_errors=None):
     """A run with the given codes, each threshold off its ideal by offsets[frame][cycle] LSB.
+
+    VS sits vs_errors[frame][cycle] LSB off VIN from the start of that cycle.
 
     A strobe rises 625 ns into each 2 us frame and every 437.5 ns after that; DVALID rises
     at the next frame's start. The levels jump by kickback LSB once the strobe is high.
@@ -48,7 +50,7 @@ def synthetic_run(codes, offsets=None, kickback=0.0, step=1e-9):
         data["refp"].append(VREFP)
         data["refn"].append(VREFN)
         data["vin"].append(vin)
-        data["vs"].append(vin)
+        data["vs"].append(vin + (vs_errors[frame][cycle - 1] * LSB if vs_errors else 0.0))
         for name, level in zip(("th1", "mid", "th2"), levels):
             data[name].append(level + offset * LSB + jump)
         data["strobe"].append(VDD if strobe_high else 0.0)
@@ -99,6 +101,22 @@ def test_threshold_offset_is_read_with_size_and_sign():
     frames = measure.analyse(synthetic_run([177, 108], offsets), VDD)
     assert frames[0]["thresh_err_lsb"] == pytest.approx(0.25, abs=0.01)
     assert frames[1]["thresh_err_lsb"] == pytest.approx(-0.4, abs=0.01)
+
+
+def test_vs_error_is_read_with_size_and_sign():
+    vs_errors = [[-0.1, -0.2, -0.3, -0.25], [0.05, 0.0, 0.15, 0.1]]
+    frames = measure.analyse(synthetic_run([27, 198], vs_errors=vs_errors), VDD)
+    assert frames[0]["vs_err_lsb"] == pytest.approx(-0.3, abs=0.01)
+    assert frames[1]["vs_err_lsb"] == pytest.approx(0.15, abs=0.01)
+    assert all(abs(frame["thresh_err_lsb"]) < 0.01 for frame in frames)
+
+
+def test_worst_vs_error_is_found_in_both_orders(tmp_path, capsys):
+    for vs_errors in ([[0.1] * 4, [-0.35] * 4], [[-0.35] * 4, [0.1] * 4]):
+        path = tmp_path / "levels.txt"
+        write_run(path, synthetic_run([62, 193], vs_errors=vs_errors))
+        assert measure.main([str(path), "--vdd", str(VDD)]) == 0
+        assert "vs_err_lsb = 0.35" in capsys.readouterr().out
 
 
 def test_kickback_after_the_strobe_edge_is_not_read():

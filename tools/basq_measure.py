@@ -165,17 +165,20 @@ def analyse(data, vdd, before=0.2e-9):
 
         errors = []
         vs = []
+        vs_errors = []
         for cycle, when in enumerate(frame_strobes):
             ideal = ideal_levels(vrefp, vrefn, decided[:cycle])
             for name, target in zip(("th1", "mid", "th2"), ideal):
                 level = value_at(data["time"], data[name], when - before)
                 errors.append((level - target) / lsb)
             vs.append(value_at(data["time"], data["vs"], when - before))
+            vs_errors.append((vs[-1] - vin) / lsb)
 
         frames.append({
             "code": code,
             "ideal_code": ideal_code(vin, vrefp, vrefn),
             "thresh_err_lsb": worst(errors),
+            "vs_err_lsb": worst(vs_errors),
             "vs_drift_mv": 1e3 * (max(vs) - min(vs)),
             "vs_first": vs[0],
         })
@@ -199,19 +202,34 @@ def optional_columns(path):
     return [name for name in ("sample",) if name in header]
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+def run_parser(description):
+    """Arguments of a post script: the run's wrdata file and its supply."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("levels", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/levels.txt)")
     parser.add_argument("--vdd", type=float, default=None, help="supply (default: $SIGNOFF_VDD)")
+    return parser
+
+
+def run_inputs(args):
+    """The wrdata path and the supply, from the arguments or signoff's environment."""
+    try:
+        path = args.levels or os.path.join(os.environ["SIGNOFF_DIR"], "levels.txt")
+        vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        raise MeasureError(f"{missing} not set")
+    return path, vdd
+
+
+def main(argv=None):
+    parser = run_parser(__doc__.splitlines()[0])
     parser.add_argument("--frames", type=int, default=None, help="frames the run must hold")
     parser.add_argument("--wake", action="store_true", help="wake-up figures of a run with PD released once")
     args = parser.parse_args(argv)
 
     try:
-        path = args.levels or os.path.join(os.environ["SIGNOFF_DIR"], "levels.txt")
-        vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        print(f"basq_measure: {missing} not set", file=sys.stderr)
+        path, vdd = run_inputs(args)
+    except MeasureError as error:
+        print(f"basq_measure: {error}", file=sys.stderr)
         return 2
 
     if args.wake:
@@ -238,8 +256,9 @@ def main(argv=None):
     for index, frame in enumerate(frames):
         print(f"# frame {index}: code {frame['code']} ideal {frame['ideal_code']} "
               f"threshold error {frame['thresh_err_lsb']:+.3f} LSB "
-              f"VS drift {frame['vs_drift_mv']:.3f} mV")
+              f"VS error {frame['vs_err_lsb']:+.3f} LSB VS drift {frame['vs_drift_mv']:.3f} mV")
     print(f"thresh_err_lsb = {abs(worst([f['thresh_err_lsb'] for f in frames])):.4f}")
+    print(f"vs_err_lsb = {abs(worst([f['vs_err_lsb'] for f in frames])):.4f}")
     print(f"code_err_lsb = {abs(worst([f['code'] - f['ideal_code'] for f in frames]))}")
     print(f"vs_drift_mv = {max(f['vs_drift_mv'] for f in frames):.4f}")
     print(f"frames = {len(frames)}")
