@@ -33,3 +33,11 @@ The storage loop's unity-gain frequency is gm_a / gm_m of the follower's by cons
 ## Figures
 
 From the schematic, basq_buf and basq_buf3 at IN = 0.85, 1.10 and 1.35 V. The buffer_loop bench gives every follower loop a phase margin of 63 degrees or more and a unity-gain frequency of 24 MHz or more, and every storage loop 84 degrees at about 4 MHz (typical, slow_cold, fast_hot). The buf_offset bench gives a residual of at most 0.015 mV at the storage level without mismatch, and a change of at most 0.004 mV across the span (all three corners). With 20 mismatch samples at typical, buf_offset gives at most 0.023 mV rms at the storage level and 0.054 mV rms anywhere on the span (basq_buf stored at 1.35 V and read at 0.85 V). basq_buf3 stays within 0.024 mV rms.
+
+## Drawn sheets
+
+In build/redraw, `netgen -batch lvs "old/basq_buf.spice basq_buf" "new/basq_buf.spice basq_buf" $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl lvs_basq_buf.out` (Netgen 1.5.321) compares the netlist of commit 397b917 with that of the hand-drawn sheet of basq_buf and ends with "Final result: Circuits match uniquely.", with no property errors.
+
+In build/redraw, `netgen -batch lvs "old/basq_buf3.spice basq_buf3" "new/basq_buf3.spice basq_buf3" $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl lvs_basq_buf3.out` (Netgen 1.5.321) compares the netlist of commit 397b917 with that of the hand-drawn sheet of basq_buf3 and ends with "Final result: Circuits match uniquely.", with no property errors.
+
+Netgen merges parallel devices, so it sees the three input units of basq_buf3 as one. The instance lines of the two netlists were therefore also compared sorted, and they are the same for both cells. On both netlists, `signoff sim benches/design/buf.toml buffer_loop buf_offset --corner typical` (schematic) prints the same figures: pm_deg=70.311, ugf_mhz=4.1519, residual_mv=0.0082334 and span_mv=0.0034975.

@@ -20,3 +20,7 @@ Two findings shaped the cell. A slow turn-off does not help with a 200 fF node: 
 The cell now is NMOS W=0.84 L=0.35, PMOS W=1 L=0.5, NMOS dummies W=0.42 and PMOS dummies W=0.51 on both sides, opened through basq_drv. The tg_charge bench gives at most 0.093 mV at typical, 0.103 mV at fast_hot and 0.108 mV at slow_cold (1.10 V). The same gate through basq_drv_slow gives up to 0.24 mV. The residue changes sign between corners, so trimming further moves one corner at the cost of another.
 
 For 0.03 mV per event with this switch the unit capacitor would have to be about 0.7 pF instead of 200 fF.
+
+## Drawn sheet
+
+In build/redraw, `netgen -batch lvs "old/basq_tg.spice basq_tg" "new/basq_tg.spice basq_tg" $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl lvs_basq_tg.out` (Netgen 1.5.321) compares the netlist of commit 397b917 with that of the hand-drawn sheet of basq_tg and ends with "Final result: Circuits match uniquely.", with no property errors. On both netlists, `signoff sim benches/design/bias.toml tg_charge --corner typical` (schematic) prints err_max_mv=0.093 and slow_max_mv=0.204.
