@@ -11,8 +11,8 @@ RTL := rtl/basq_ctrl.sv rtl/basq_clkgate.sv
 COSIM := $(BUILD)/cosim/basq_ctrl_cosim.so
 LOGIC_CELLS := $(BUILD)/synth/basq_logic_cells.spice
 
-.PHONY: all netlists cosim synth convert test signoff pytest design clean
-all: netlists cosim synth
+.PHONY: all netlists cosim synth convert test signoff pytest design crossings clean
+all: netlists cosim synth layout
 
 # Leaf cells from xschem
 netlists: $(NETLISTS)
@@ -43,6 +43,15 @@ $(BUILD)/synth/basq_ctrl.v: flow/synth.tcl $(RTL)
 $(LOGIC_CELLS): $(BUILD)/synth/basq_ctrl.v tools/vlog2spice.py
 	python3 tools/vlog2spice.py $< $(KIT_CELLS) $@
 
+# Drawn reference pair: Magic in batch writes build/layout/basq_refpair.mag, its subcells and GDS
+.PHONY: layout
+layout:
+	rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  $(CURDIR)/layout/basq_refpair.tcl < /dev/null > magic.log 2>&1 || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+	test -f $(BUILD)/layout/basq_refpair.mag -a -f $(BUILD)/layout/basq_refpair.gds && ! grep -q '^Error' $(BUILD)/layout/magic.log \
+	  || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+
 # A short conversion at the typical corner
 convert: all
 	signoff sim signoff/basq.toml convert --corner typical --out $(BUILD)/convert
@@ -65,6 +74,13 @@ design: all
 	  signoff sim $$config $$benches --corner typical,slow_cold,fast_hot \
 	    --out $(BUILD)/design/$$(basename $$config .toml) || status=1; \
 	done; exit $$status
+
+# Shortest bench of each block, and the converter, at the crossings of the ranges (outside CI)
+CROSSINGS := ss_hot_low,ff_cold_high,ff_hot_low,ss_cold_rc_low,ff_hot_rc_high
+crossings: all
+	signoff sim benches/design/crossings.toml \
+	  $$(sed -n 's/^name = "\(.*\)"/\1/p' benches/design/crossings.toml) \
+	  --corner $(CROSSINGS) --out $(BUILD)/crossings
 
 clean:
 	rm -rf $(BUILD)
