@@ -16,6 +16,11 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+proc hole {layer x y d} {
+    box values [u [expr {$x - $d}]] [u [expr {$y - $d}]] [u [expr {$x + $d}]] [u [expr {$y + $d}]]
+    erase $layer
+}
+
 # one wire of width w from (x1 y1) to (x2 y2), horizontal or vertical
 proc wire {layer w x1 y1 x2 y2} {
     set h [expr {$w / 2.0}]
@@ -166,15 +171,21 @@ proc riser {x ys} {
     }
 }
 
-# Transmission gate basq_tg: A on the left, B on the right, mirror symmetric about x = 0.
+# Transmission gate basq_tg: A (the bus in the pair) on the left, B (the node) on the right.
 # Each node track lies between a VDD track and the VSS track, and the gate and VDD risers
-# stand on both sides, so that A and B see the same neighbours.
+# stand on both sides. The dummies right of the axis are turned, so that their guard-ring
+# metal also mirrors.
 proc draw_tg {} {
     load basq_tg
-    set wp [expr {3 * [moswidth 0.5 1]}]
-    set wn [expr {3 * [moswidth 0.35 1]}]
-    row [expr {-$wp / 2.0}] 6.0 1 {m5 pfet_01v8_lvt 0.51 0.5 1 m2 pfet_01v8_lvt 1.0 0.5 1 m6 pfet_01v8_lvt 0.51 0.5 1}
-    row [expr {-$wn / 2.0}] 0 -1 {m3 nfet_01v8_lvt 0.42 0.35 1 m1 nfet_01v8_lvt 0.84 0.35 1 m4 nfet_01v8_lvt 0.42 0.35 1}
+    set up [moswidth 0.5 1]
+    set un [moswidth 0.35 1]
+    set wp [expr {3 * $up}]
+    mos m5 pfet_01v8_lvt 0.51 0.5 1 [expr {-$up}] 6.0 1
+    mos m2 pfet_01v8_lvt 1.0 0.5 1 0 6.0 1
+    mos m6 pfet_01v8_lvt 0.51 0.5 1 $up 6.0 1 -1
+    mos m3 nfet_01v8_lvt 0.42 0.35 1 [expr {-$un}] 0 -1
+    mos m1 nfet_01v8_lvt 0.84 0.35 1 0 0 -1
+    mos m4 nfet_01v8_lvt 0.42 0.35 1 $un 0 -1 -1
 
     # channel
     set yvdd 4.1
@@ -182,18 +193,44 @@ proc draw_tg {} {
     set yvss 2.9
     set yb 2.3
     set yvdd2 1.7
-    foreach {d s t} [list m5 $ya $ya m2 $ya $yb m6 $yb $yb m3 $ya $ya m1 $ya $yb m4 $yb $yb] {
+    foreach {d s t} [list m5 $ya $ya m6 $yb $yb m3 $ya $ya m4 $yb $yb] {
         sd $d 0 $s
         sd $d 1 $t
     }
-    foreach d {m5 m2 m6} { body $d $yvdd }
-    foreach d {m3 m1 m4} { body $d $yvss }
 
-    # gates
-    set yen 8.4
-    set yenb 7.8
-    set yenbn -1.7
-    set yenn -2.3
+    # A of each main device ends at once on a second-metal jog to the nearer stripe of its
+    # own dummy, so that A does not run beside B into the channel. B keeps its straight
+    # stripes: jogged, it would see 0.05 fF more from EN than from ENB.
+    global dev
+    foreach {d dummy yj} {m1 m3 0.8 m2 m5 5.1} {
+        set yend [expr {$dev($d,y) + $dev($d,dir) * ($dev($d,off) - $dev($d,w) / 2.0)}]
+        set x [stripx $d 0]
+        set to [stripx $dummy 1]
+        wire m1 0.23 $x $yend $x $yj
+        v1 $x $yj
+        wire m2 0.26 $x $yj $to $yj
+        v1 $to $yj
+        sd $d 1 $yb
+    }
+    foreach d {m5 m2 m6} { body $d $yvdd }
+    foreach d {m3 m1} { body $d $yvss }
+
+    # the turned NMOS dummy's ring metal lies under the PMOS dummy's B stripes: jog out
+    set x [expr {[stripx m4 0] + 0.57}]
+    set xj [expr {$x + 0.45}]
+    set yj [expr {$yvdd2 - 0.2}]
+    wire m1 0.23 $x $dev(m4,ring) $x $yj
+    wire m1 0.23 $x $yj $xj $yj
+    wire m1 0.23 $xj $yj $xj $yvss
+    v1 $xj $yvss
+    hit $yvss $xj
+
+    # gates: EN on the inner track of both rows and ENB on the inner riser, which leaves
+    # B 0.013 fF more from ENB than from EN (extracted, switch alone)
+    set yen 7.8
+    set yenb 8.4
+    set yenbn -2.3
+    set yenn -1.7
     gate m5 $yen
     gate m2 $yenb
     gate m6 $yen
@@ -274,8 +311,9 @@ proc draw_tg_src {} {
 
 # Share switch halves basq_tgn (NMOS main and dummies) and basq_tgp (PMOS), the devices of
 # basq_tg unchanged. Each half is mirror symmetric, A and B on one split track, and both halves
-# have the same outline and pins.
-proc draw_share_half {cell model w wd l main dummy body} {
+# have the same outline. The gate track nearer the devices (inner) couples more into A and B,
+# so that EN is inner in one half and ENB in the other.
+proc draw_share_half {cell model w wd l main dummy body inner} {
     load $cell
     set u [moswidth $l 1]
     mos da $model $wd $l 1 [expr {-$u}] 0 1
@@ -283,11 +321,24 @@ proc draw_share_half {cell model w wd l main dummy body} {
     mos db $model $wd $l 1 $u 0 1 -1
     set yb -1.9
     set yab -2.5
-    set yen 2.4
-    set yenb 1.8
-    foreach d {da m db} {
+    set yen [expr {$inner eq "EN" ? 1.8 : 2.4}]
+    set yenb [expr {$inner eq "EN" ? 2.4 : 1.8}]
+    foreach d {da db} {
         sd $d 0 $yab
         sd $d 1 $yab
+    }
+
+    # the main device's stripes end at once on second-metal jogs to the nearer stripe of each
+    # dummy, so that A and B do not run side by side down to their track
+    global dev
+    set yj [expr {$yb + 1.0}]
+    set yend [expr {$dev(m,off) - $w / 2.0}]
+    foreach i {0 1} to [list [stripx da 1] [stripx db 1]] {
+        set x [stripx m $i]
+        wire m1 0.23 $x $yend $x $yj
+        v1 $x $yj
+        wire m2 0.26 $x $yj $to $yj
+        v1 $to $yj
     }
     body da $yb
     body db $yb
@@ -301,12 +352,12 @@ proc draw_share_half {cell model w wd l main dummy body} {
         hit $yt 4.5
     }
 
-    # A and B: one track split at the axis
+    # A and B: one track split at the axis, each ending at its dummy
     global track
     unset track([format %.3f $yab])
     tracks
-    rect m2 -4.68 [expr {$yab - 0.13}] [expr {[stripx m 0] + 0.18}] [expr {$yab + 0.13}]
-    rect m2 [expr {[stripx m 1] - 0.18}] [expr {$yab - 0.13}] 4.68 [expr {$yab + 0.13}]
+    rect m2 -4.68 [expr {$yab - 0.13}] [expr {[stripx da 1] + 0.18}] [expr {$yab + 0.13}]
+    rect m2 [expr {[stripx db 1] - 0.18}] [expr {$yab - 0.13}] 4.68 [expr {$yab + 0.13}]
     pin A m2 -4.4 $yab
     pin B m2 4.4 $yab
     pin EN m2 -2.5 $yen
@@ -406,7 +457,8 @@ proc draw_buf {} {
     set y4 [expr {[lowest $s4] - 0.45 - 3.395}]
     lappend ends [row 0 $y4 -1 {mt nfet_01v8 2 4 5 mtc nfet_01v8_lvt 5 1 4 mn3 nfet_01v8 2 1 1 mn4 nfet_01v8 2 1 1 mn5 nfet_01v8 1 1 1 mn6 nfet_01v8 1 1 1}]
     set g4 [group [expr {$y4 - 3.395 - 0.45}] {IBIAS NCAS NMIR}]
-    set g5 [group [expr {[lowest $g4] - 0.7}] {ST1 INN IN AZ AZB PD AUXP AUXN VSS}]
+    # the input track lies between INN and PD. Next to AZ it took 1.7 fF more from AZ than AZ_B.
+    set g5 [group [expr {[lowest $g4] - 0.7}] {ST1 AZ AZB INN IN PD AUXP AUXN VSS}]
 
     # N3, and the main pair in its own p-well: ABBA, the B half mirrored
     set y5 [expr {[lowest $g5] - 0.45 - 3.395}]
@@ -588,8 +640,9 @@ proc place {cell orient x y} {
 }
 
 set layout [dict create \
-    tx 0 yla 0 xs -33.9 ywr 0 ysrc 0 xbus -27.8 xvdd -40.6 xvss -41.4 \
-    ybvdd 0 xcore 6.4 xouter 18.4 ycore 6.0 youter 18.0]
+    tx 0 yla 0 xs -33.9 ywr 0 ysrc 0 xbus -29.5 xvdd -40.6 xvss -41.4 \
+    ybvdd 0 xcore 6.4 xouter 18.4 ycore 6.0 youter 18.0 \
+    xw0 -27.3 xr -26.8 xw1 -26.3 xl -25.8 xw2 -25.3 xlink -28.1]
 
 # buffer port in pair coordinates
 proc bp {n} {
@@ -608,20 +661,47 @@ proc draw_quarter {} {
     place basq_tg h $xs $ywr
     place basq_tg_src "" $xs $ysrc
 
-    # node: top plate of the core unit out along the row gap, down to the buffer input
+    # node: top plate of the core unit out along the row gap to the channel beside the array,
+    # where the top cell takes it down
     set ygap [expr {$ycore + 6.0}]
     wire m4 0.4 -8.0 [expr {$ycore + 4.5}] -8.0 $ygap
-    wire m4 0.4 -8.0 $ygap -26.0 $ygap
-    v3 -26.0 $ygap
-    wire m3 0.3 -26.0 $ygap -26.0 $yla
-    v2 -26.0 $yla
-    wire m2 0.26 -26.0 $yla $xin $yla
+    wire m4 0.4 -8.0 $ygap $xl $ygap
 
-    # write switch: B to the node, A to the bus
+    # node link from the buffer input to the channel: first metal between two VSS lines,
+    # under a second-metal VSS plate, so that the bus, the supplies and the switch lines
+    # above it see only the plate
+    set x0 [expr {$xin + 1.47}]
+    wire m2 0.26 $xin $yla $x0 $yla
+    v1 $x0 $yla
+    wire m1 0.23 $x0 $yla $xlink $yla
+    v1 $xlink $yla
+    set xd [expr {$xs - 6.1}]
+    wire m1 0.23 [expr {$x0 - 0.1}] [expr {$yla - 0.5}] $xw0 [expr {$yla - 0.5}]
+    wire m1 0.23 [expr {$x0 - 0.1}] [expr {$yla + 0.5}] [expr {$xd - 0.5}] [expr {$yla + 0.5}]
+    wire m1 0.23 [expr {$xd + 0.5}] [expr {$yla + 0.5}] $xw0 [expr {$yla + 0.5}]
+    rect m2 [expr {$x0 + 0.4}] [expr {$yla - 0.7}] [expr {$xlink - 0.4}] [expr {$yla + 0.7}]
+    foreach x [list $xvss [expr {$xs + 4.0}]] {
+        v1 $x [expr {$yla - 0.5}]
+        v1 $x [expr {$yla + 0.5}]
+    }
+    v2 $xvss $yla
+
+    # third-metal VSS between the bus and the node's rise in the top cell
+    set xm [expr {($xbus + $xlink) / 2.0}]
+    wire m3 0.3 $xm [expr {$yla - 1.0}] $xm [expr {$yla + 1.0}]
+    v2 $xm $yla
+
+    # write switch: B to the node, A to the bus. B drops on first metal beside the switch,
+    # between VSS lines and under the plate, clear of the switch's gate tracks.
     set xb [expr {$xs - 5.89}]
-    v2 $xb [expr {$ywr + 2.3}]
-    wire m3 0.3 $xb [expr {$ywr + 2.3}] $xb $yla
-    v2 $xb $yla
+    wire m2 0.26 $xb [expr {$ywr + 2.3}] $xd [expr {$ywr + 2.3}]
+    v1 $xd [expr {$ywr + 2.3}]
+    wire m1 0.23 $xd [expr {$ywr + 2.3}] $xd $yla
+    wire m1 0.23 [expr {$xd - 0.5}] [expr {$yla + 0.5}] [expr {$xd - 0.5}] [expr {$ywr + 1.9}]
+    wire m1 0.23 [expr {$xd + 0.5}] [expr {$yla + 0.5}] [expr {$xd + 0.5}] [expr {$ywr + 1.2}]
+    rect m2 [expr {$xd - 0.75}] [expr {$yla + 0.5}] [expr {$xd + 0.45}] [expr {$ywr + 1.4}]
+    v1 [expr {$xd - 0.5}] [expr {$yla + 2.0}]
+    v1 [expr {$xd + 0.5}] [expr {$yla + 2.0}]
     set xa [expr {$xs + 5.89}]
     v2 $xa [expr {$ywr + 3.5}]
     wire m3 0.3 $xa [expr {$ywr + 3.5}] $xbus [expr {$ywr + 3.5}]
@@ -703,6 +783,13 @@ proc draw_array {} {
             }
         }
     }
+    # VSS on fourth metal between the top plates of la and ra (lb and rb), joining the
+    # bottom-plate contacts of the two units. The other sides of each core unit already face
+    # a contact strip or a dummy.
+    set xk [expr {$xcore - 5.67}]
+    both m4 0.4 [expr {-$xcore - 6.2}] 0 -$xk 0
+    both m4 0.32 -$xk -1.2 -$xk 1.2
+
     # one bottom plate under the whole array
     set xe [expr {$xouter + 5.93}]
     set ye [expr {$youter + 5.2}]
@@ -723,6 +810,68 @@ proc bothvia {kind x y} {
     $kind [expr {-$x}] [expr {-$y}]
 }
 
+# Channel beside the array, on the left and at its image on the right. la and ra run down it on
+# first metal between VSS lines (ra outside, la inside), under a second-metal VSS plate, and
+# leave it on first metal at y = 25 and -25 (la) and 37.5 and -37.5 (ra) to their share-switch
+# pins, each between VSS lines and under the plate. la crosses ra on third metal over the plate,
+# and ra's top plate reaches it on fourth metal, so that no two nodes and no switched net face
+# each other.
+proc draw_channel {} {
+    global layout
+    dict with layout {}
+
+    # node lines and their exits: la to HLN.A and HLP.B, ra to HRN.A and HRP.B
+    both m1 0.23 $xl -25.0 $xl 25.0
+    both m1 0.23 $xr -37.5 $xr 37.5
+    set exits [list $xl 25.0 4.6 $xl -25.0 -13.4 $xr 37.5 -13.4 $xr -37.5 4.6]
+    foreach {x y xp} $exits {
+        both m1 0.23 $x $y $xp $y
+        bothvia v1 $xp $y
+    }
+
+    # VSS lines: beside the verticals, then beside each exit
+    both m1 0.23 $xw0 -38.0 $xw0 [expr {-$yla - 0.5}]
+    both m1 0.23 $xw0 [expr {-$yla + 0.5}] $xw0 38.0
+    both m1 0.23 $xw1 -37.0 $xw1 37.0
+    both m1 0.23 $xw2 -24.5 $xw2 24.5
+    foreach {y xa xb} [list 24.5 $xw2 4.1 25.5 $xw1 4.1 -24.5 $xw2 -13.9 -25.5 $xw1 -13.9 \
+            37.0 $xw1 -13.9 38.0 $xw0 -13.9 -37.0 $xw1 4.1 -38.0 $xw0 4.1] {
+        both m1 0.23 $xa $y $xb $y
+    }
+
+    # VSS plate over the channel and the exits, tied to the switch VSS line on the axis
+    set xp0 [expr {$xw0 - 0.2}]
+    set xp1 [expr {$xw2 + 0.25}]
+    foreach {x0 y0 x1 y1} [list $xp0 -38.2 $xp1 38.2 $xp0 24.3 4.15 25.7 $xp0 -25.7 -13.85 -24.3 \
+            $xp0 36.8 -13.85 38.2 $xp0 -38.2 4.15 -36.8] {
+        rect m2 $x0 $y0 $x1 $y1
+        rect m2 [expr {-$x1}] [expr {-$y1}] [expr {-$x0}] [expr {-$y0}]
+    }
+    both m2 0.26 $xvss 0 $xp0 0
+    foreach x [list $xw0 $xw1 $xw2] {
+        foreach y {0 20.0 -20.0} { bothvia v1 $x $y }
+    }
+
+    # la: up from its link to third metal, over ra, and down to its line through a hole in
+    # the plate. Its top plate comes down onto the same point.
+    set y1 [expr {$yla + 1.0}]
+    foreach {x y} [list $xl $y1 $xr [expr {-$y1}]] {
+        hole m2 $x $y 0.35
+        hole m2 [expr {-$x}] [expr {-$y}] 0.35
+    }
+    bothvia v2 $xlink $yla
+    both m3 0.3 $xlink $yla $xl $yla $xl $y1
+    foreach kind {v3 v2 v1} { bothvia $kind $xl $y1 }
+
+    # ra: its link goes on in first metal, its top plate comes over la on fourth metal
+    both m1 0.23 $xlink -$yla $xr -$yla
+    both m4 0.4 $xl -$y1 $xr -$y1
+    bothvia v3 $xr -$y1
+    pad m3 $xr -$y1 0.6 0.6
+    pad m3 [expr {-$xr}] $y1 0.6 0.6
+    foreach kind {v2 v1} { bothvia $kind $xr -$y1 }
+}
+
 proc draw_top {} {
     global layout bufport
     dict with layout {}
@@ -734,20 +883,10 @@ proc draw_top {} {
     place basq_refquad 180 0 0
 
     # share switches: the NMOS half above the array, the PMOS half at its image below, turned,
-    # so that la and lb (ra and rb) get the same wires and the same sides of the same devices.
-    # la turns at x -27 to HLN.A above and HLP.B below; ra turns at x -25 to HRN.A and HRP.B.
-    foreach {sw x y xt sy} {HL 9.0 27.5 -27.0 1 HR -9.0 40.0 -25.0 -1} {
+    # so that la and lb (ra and rb) get the same wires and the same sides of the same devices
+    foreach {sw x y} {HL 9.0 27.5 HR -9.0 40.0} {
         place basq_tgn "" $x $y
         place basq_tgp 180 [expr {-$x}] [expr {-$y}]
-        set yj [expr {$sy * $yla}]
-        set ya [expr {$y - 2.5}]
-        both m2 0.26 -26.0 $yj $xt $yj
-        bothvia v1 $xt $yj
-        both m1 0.23 $xt -$ya $xt $ya
-        bothvia v1 $xt $ya
-        bothvia v1 $xt -$ya
-        both m2 0.26 $xt $ya [expr {$x - 4.4}] $ya
-        both m2 0.26 $xt -$ya [expr {-$x - 4.4}] -$ya
 
         # supplies away from the array: VSS of the NMOS half up to the VSS line, VDD of the PMOS
         # half down to the VDD line, along image paths
@@ -758,7 +897,9 @@ proc draw_top {} {
         wire m3 0.3 [expr {-$x}] [expr {1.9 - $y}] [expr {-$x}] -$ybvdd
         v2 [expr {-$x}] -$ybvdd
         set gate($sw) [list [expr {$x - 2.5}] [expr {$y + 2.4}] [expr {$x + 2.5}] [expr {$y + 1.8}]]
+        set image($sw) [list [expr {-$y - 1.8}] [expr {-$y - 2.4}]]
     }
+    draw_channel
 
     # block lines (AZ, AZ_B, PD, PD_B and the share gates): LEFT from its top end over the top
     # to the right edge and back under the bottom to its image, RIGHT the other way round
@@ -774,6 +915,10 @@ proc draw_top {} {
     lappend lines SH L $x0 $y0 SHB L $x1 $y1
     lassign $gate(HR) x0 y0 x1 y1
     lappend lines SH R $x0 $y0 SHB R $x1 $y1
+
+    # the gate tracks of the PMOS half are in the other order
+    lassign $image(HL) yimg(SH,L) yimg(SHB,L)
+    lassign $image(HR) yimg(SH,R) yimg(SHB,R)
     set count(L) 0
     set count(R) 0
     foreach {n block xa ya} $lines {
@@ -782,7 +927,12 @@ proc draw_top {} {
         set s [expr {$block eq "L" ? 1 : -1}]
         set yt [expr {$ybvdd + ($block eq "L" ? 1.6 : 5.2) + 0.6 * $k}]
         set far [expr {$s * (7.7 - $tx + 0.8 * $k)}]
-        if {$n in {SH SHB}} { v2 $xa $ya; v2 [expr {-$xa}] [expr {-$ya}] }
+        set yb [expr {-$ya}]
+        if {$n in {SH SHB}} {
+            set yb $yimg($n,$block)
+            v2 $xa $ya
+            v2 [expr {-$xa}] $yb
+        }
         wire m3 0.3 $xa $ya $xa $yt
         v2 $xa $yt
         wire m2 0.26 $xa $yt $far $yt
@@ -791,12 +941,12 @@ proc draw_top {} {
         v2 $far -$yt
         wire m2 0.26 $far -$yt [expr {-$xa}] -$yt
         v2 [expr {-$xa}] -$yt
-        wire m3 0.3 [expr {-$xa}] -$yt [expr {-$xa}] [expr {-$ya}]
+        wire m3 0.3 [expr {-$xa}] -$yt [expr {-$xa}] $yb
         set line($n,$block) [list $far $yt]
     }
 
     # ports, in the order of the schematic
-    set wr [list $xs [expr {$ywr - 2.3}] $xs [expr {$ywr + 7.8}]]
+    set wr [list $xs [expr {$ywr - 1.7}] $xs [expr {$ywr + 8.4}]]
     set src [list $xs [expr {$ysrc - 2.3}] $xs [expr {$ysrc + 10.0}]]
     set out [list [expr {$xs - 6.0}] [expr {$ysrc + 3.5}]]
     set quarters {LA 1 1 LB -1 -1 RA 1 -1 RB -1 1}
@@ -832,8 +982,8 @@ proc draw_top {} {
 
 draw_tg
 draw_tg_src
-draw_share_half basq_tgn nfet_01v8_lvt 0.84 0.42 0.35 EN ENB VSS
-draw_share_half basq_tgp pfet_01v8_lvt 1.0 0.51 0.5 ENB EN VDD
+draw_share_half basq_tgn nfet_01v8_lvt 0.84 0.42 0.35 EN ENB VSS ENB
+draw_share_half basq_tgp pfet_01v8_lvt 1.0 0.51 0.5 ENB EN VDD EN
 draw_buf
 # buffer as close to the switch supplies as its control stubs allow, 1.3 um off the axis;
 # the node runs on the level of its input track, the switches above it
