@@ -6,6 +6,13 @@ BASQ pair: the drawn LEFT and RIGHT pair alone, written from the bench reference
 * Every output is read just before each share opens. Five frames cover the span, the first
 * after 1.5 us of bias start-up and storage.
 
+* The bias, the drivers, the reference switches and the MID multiplexer are the bench's
+* fixture, included as their schematics, so the row judges the extracted pair alone.
+.include $ROOT/build/netlist/basq_bias.spice
+.include $ROOT/build/netlist/basq_drv.spice
+.include $ROOT/build/netlist/basq_tg.spice
+.include $ROOT/build/netlist/basq_tg_src.spice
+
 .param tclk=31.25n tframe={40*tclk} tstart=1.5u te=0.5n
 
 * supply, bias and bench reference
