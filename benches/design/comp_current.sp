@@ -17,7 +17,10 @@ Vst st_s 0 pwl(0 0
 + 3062.5n 0 3063.0n {vdd * (1 - off)} 3093.75n {vdd * (1 - off)} 3094.25n 0
 + 3500n 0 3500.5n {vdd * (1 - off)} 3531.25n {vdd * (1 - off)} 3531.75n 0
 + 3937.5n 0 3938.0n {vdd * (1 - off)} 3968.75n {vdd * (1 - off)} 3969.25n 0)
+* SAMPLEB starts high, as after the previous frame, so GN sits on INN at the operating point
+Vsmb smb_s 0 pulse({vdd} {vdd * off} 0 0.5n 0.5n 437n 2u)
 Raz az_s az 300
+Rsmb smb_s smb 300
 Razb azb_s azb 300
 Rst st_s st 300
 * the power-down lines come from a driver, through its output resistance
@@ -33,7 +36,7 @@ Vinn sn 0 1.1
 Rinn sn inn 200
 Cinn inn 0 1p
 
-Xdut inp inn st az azb out ibias pd pdb vdd 0 basq_comp
+Xdut inp inn st az azb smb out ibias pd pdb vdd 0 basq_comp
 Cout out 0 10f
 
 .control

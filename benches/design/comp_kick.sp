@@ -1,4 +1,4 @@
-basq_comp charge drawn from a floating 2 pF input through auto-zero end and one strobe
+basq_comp charge drawn from a floating 2 pF input from the sampling instant through one strobe
 
 .param level=1.1 ref=1.099
 
@@ -7,16 +7,20 @@ Ibias vdd ibias 5u
 
 Vaz az_s 0 pulse(0 {vdd} 0 0.5n 0.5n 375n 2u)
 Vazb azb_s 0 pulse({vdd} 0 0 0.5n 0.5n 375n 2u)
-Vst st_s 0 pulse(0 {vdd} 406.25n 0.5n 0.5n 31.25n 2u)
+* converter frame: auto-zero ends at edge 12, the sampler opens at 14, the first strobe at 20
+* SAMPLEB starts high, as after the previous frame, so GN sits on INN at the operating point
+Vsmb smb_s 0 pulse({vdd} 0 0 0.5n 0.5n 437n 2u)
+Vst st_s 0 pulse(0 {vdd} 625n 0.5n 0.5n 31.25n 2u)
 Raz az_s az 300
 Razb azb_s azb 300
 Rst st_s st 300
+Rsmb smb_s smb 300
 Vpd pd 0 0
 Vpdb pdb 0 {vdd}
 
 * The bench switch has no charge of its own, so every change of the floating node is the comparator's.
 Vinp sp 0 {level}
-Vopen hold 0 pwl(0 {vdd} 340n {vdd} 341n 0)
+Vopen hold 0 pwl(0 {vdd} 436n {vdd} 437n 0)
 Sinp sp inp hold 0 track
 .model track sw vt=0.9 vh=0.1 ron=1k roff=1e15
 Cinp inp 0 2p
@@ -24,7 +28,7 @@ Vinn sn 0 {ref}
 Rinn sn inn 200
 Cinn inn 0 1p
 
-Xdut inp inn st az azb out ibias pd pdb vdd 0 basq_comp
+Xdut inp inn st az azb smb out ibias pd pdb vdd 0 basq_comp
 Cout out 0 10f
 
 .control
@@ -43,9 +47,9 @@ foreach k 0 1 2 3
   alterparam level = $&input
   alterparam ref = $&reference
   reset
-  tran 0.05n 480n
-  meas tran held find v(inp) at=370n
-  meas tran after find v(inp) at=475n
+  tran 0.05n 705n
+  meas tran held find v(inp) at=437.2n
+  meas tran after find v(inp) at=700n
   let charge[$k] = -2e-12 * (after - held) * 1e15
 end
 

@@ -7,6 +7,7 @@ Ibias vdd ibias 5u
 Vaz az 0 0
 Vazb azb 0 {vdd}
 Vst st 0 0
+Vsmb smb 0 {vdd}
 Vpd pd 0 0
 Vpdb pdb 0 {vdd}
 
@@ -17,7 +18,7 @@ Vinn sn 0 1.1
 Rinn sn inn 200
 Cinn inn 0 1p
 
-Xdut inp inn st az azb out ibias pd pdb vdd 0 basq_comp
+Xdut inp inn st az azb smb out ibias pd pdb vdd 0 basq_comp
 Cout out 0 10f
 
 .control

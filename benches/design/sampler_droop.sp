@@ -26,9 +26,9 @@ Vref ref 0 1.1
 Ib1 vdd ib1 5u
 Ib2 vdd ib2 5u
 Ib3 vdd ib3 5u
-Xc1 vs ref st az azb out1 ib1 pd pdb vdd 0 basq_comp
-Xc2 vs ref st az azb out2 ib2 pd pdb vdd 0 basq_comp
-Xc3 vs ref st az azb out3 ib3 pd pdb vdd 0 basq_comp
+Xc1 vs ref st az azb sampleb out1 ib1 pd pdb vdd 0 basq_comp
+Xc2 vs ref st az azb sampleb out2 ib2 pd pdb vdd 0 basq_comp
+Xc3 vs ref st az azb sampleb out3 ib3 pd pdb vdd 0 basq_comp
 Co1 out1 0 10f
 Co2 out2 0 10f
 Co3 out3 0 10f

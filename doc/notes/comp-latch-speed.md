@@ -10,3 +10,7 @@ We kept the bias diode voltage as the reset level and made the latch pair low-Vt
 L = 0.5 um, 8 fingers). The diode tracks the threshold over the corners, so the low-Vt pair stays in moderate
 inversion everywhere. The decision time at slow_cold became 6.1 ns and the residual offset 0.27 mV rms at
 typical with 20 samples.
+
+The latch pair is now W = 32 um (16 fingers) with its tail MLT at W = 4 um, for less offset (see the offset
+note). The decision at slow_cold takes 8.5 ns in the converter's frame; the same pair with the regeneration
+devices also doubled took 9.8 ns, too close to the 10 ns limit.

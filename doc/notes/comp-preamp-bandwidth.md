@@ -12,3 +12,8 @@ steps 25 ns before a strobe, failed outright at typical and slow_cold.
 CDA and CDB are now 4 um by 4 um. The noise bench gives a bandwidth of 11 to 17 MHz and an input noise of
 0.12 to 0.16 mV rms over the three corners, inside the 0.2 mV budget; the speed bench decides 0.2 mV in
 4.6 to 6.2 ns; and the converter's codes at typical are within 1 LSB again.
+
+With the narrower pair (W = 1 um, L = 0.15 um) and the larger latch pair of the offset note, `comp_noise` gives
+a gain of 3.9 to 6.1, a bandwidth of 10.2 to 15.1 MHz and an input noise of 0.118 to 0.159 mV rms, and
+`comp_speed` in the converter's frame decides 0.2 mV in 6.5 to 8.5 ns, slowest at slow_cold
+(`signoff sim benches/design/comp.toml comp_speed comp_noise --corner typical,slow_cold,fast_hot`, schematic).
