@@ -20,8 +20,9 @@ where the buffers' range and the bias cascode have least room.
 ## Blocks
 
 From `signoff sim benches/design/crossings.toml bias_start buffer_loop buf_settle tg_hold
-tg_src drv_edges --corner ss_hot_low,ff_cold_high,ff_hot_low,ss_cold_rc_low,ff_hot_rc_high`
-(schematic).
+tg_src drv_edges comp_speed sampler_droop --corner
+ss_hot_low,ff_cold_high,ff_hot_low,ss_cold_rc_low,ff_hot_rc_high` (schematic, commit 5128795
+for the comparator and sampler, 30b8554 for the rest, whose cells did not change between them).
 
 | block, bench | figure | target | ss_hot_low | ff_cold_high | ff_hot_low | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|---|---|---|
@@ -32,9 +33,38 @@ tg_src drv_edges --corner ss_hot_low,ff_cold_high,ff_hot_low,ss_cold_rc_low,ff_h
 | basq_buf, buf_settle | settle_mv | at most 0.03 | 0.0011 | 0.015 | 0.022 | 0.0041 | 0.011 |
 | basq_tg, tg_hold | droop_max_mv in 2 us | at most 0.02 | 0.011 | 0.0001 | **0.461** | 0.001 | 0.008 |
 | basq_tg_src, tg_src | ron_max_kohm | | 1.45 | 0.55 | 0.89 | 2.66 | 0.59 |
+| basq_comp, comp_speed | decide_ns for 0.2 mV | at most 10 | 6.95 | 6.85 | 6.41 | 7.06 | 7.31 |
+| basq_sampler, sampler_droop | droop_mv, VIN stepped to VSS or VDD | at most 0.1 | 0.026 | 0.013 | 0.063 | 0.013 | 0.061 |
 | basq_drv, drv_edges | cross_rise_v, cross_fall_v | both switch halves off at the crossing | 0.49, 0.82 | 0.71, 0.84 | 0.57, 0.64 | 0.33, 0.82 | 0.79, 0.83 |
 
 Two figures miss their design target at ff_hot_low (ff, 1.62 V, 85 C). The open-loop gain of the
 buffer is 81.5 dB against 82 dB, and the basq_tg hold droop is 0.461 mV in 2 us against 0.02 mV.
 The droop is the subthreshold current of the off low-Vt PMOS, whose gate is only 0.27 V above a
 node at 1.35 V at that supply (doc/notes/tg-hold-leakage.md).
+
+## Converter at ff_hot_low
+
+The droop reaches the converter. `signoff sim benches/design/crossings.toml convert --corner
+ff_hot_low` (commit f6148cc, reference pair from its SPICE level, comparator and sampler before
+commit 5128795) gives thresh_err_lsb = 0.875 against the specification's 0.5 LSB, and codes
+2, 27, 62 and 108 come out 1 LSB low. Nodes near VREFN rise while they float below a bus or a
+neighbour at a higher level. The three signed-off corners are not affected (0.42 to 0.44 LSB
+with the drawn pair).
+
+We tried three other switches on the schematic (tg_hold, tg_charge, tg_ron and convert at the
+crossing). None is better on every count, so basq_tg is unchanged and the case stays on the
+pending list.
+
+| switch | droop at ff_hot_low | tg_charge typical / slow_cold / fast_hot | tg_ron slow_cold | convert at ff_hot_low |
+|---|---|---|---|---|
+| today: NMOS 0.84/0.35, PMOS 1/0.5 | 0.461 mV | 0.093 / 0.108 / 0.103 mV | 37.1 kOhm | 0.875 LSB, 1 code low |
+| NMOS 1.6/0.5, PMOS 1.7/0.8, dummies retrimmed | 0.198 mV | 0.083 / 0.171 / 0.161 mV | 35.8 kOhm | 0.534 LSB, 1 code low |
+| NMOS 2.1/0.5, PMOS 2.1/1.0, dummies retrimmed | 0.221 mV | 0.200 / 0.433 / 0.255 mV | 34.5 kOhm | 0.409 LSB, 1 code low |
+| standard-Vt PMOS | about 0.7 pA of leakage | | 0.9 to 1.9 MOhm near 1.0 V | |
+
+A longer PMOS leaks less but holds more channel charge, which the dummies cancel less well,
+and a standard-Vt PMOS no longer conducts near 1.0 V at slow_cold, where the NMOS cannot carry
+the write either. A fix probably needs the on-resistance at slow_cold taken off the PMOS
+(a bootstrapped NMOS gate, for example). Note also that tg_hold starts with `uic` and lets the
+node-side dummy kick the held node about 25 mV above 1.35 V as ENB rises, which raises the
+leakage it reads; with the drivers started at their settled levels it reads 0.371 mV today.
