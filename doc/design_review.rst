@@ -44,10 +44,11 @@ from runs of the converter.
      - serious
      - 2 pF hold capacitor, at most 0.4 fC of input-dependent charge per comparator, VS
        printed at every strobe.
-     - ``convert`` prints the VS drift of every frame. The design bench ``comp_kick``
-       (schematic, three corners) gives 0.05 to 0.13 fC of input-dependent charge with the
-       reference near VS, and 0.50 to 0.67 fC with it far away. Open against 0.4 fC for the
-       far case (doc/notes/comp-gate-charge.md).
+     - ``convert`` prints the VS drift of every frame and the worst VS error. The design bench
+       ``comp_kick`` (schematic, three corners) gives 0.19 to 0.21 fC of input-dependent charge
+       with the reference far from VS, after the comparator's reference input was held on VS
+       until the sampling instant and its input pair narrowed to W = 1 um
+       (doc/notes/comp-gate-charge.md). Met.
    * - R5
      - Code 108 at fast_hot. The budget counted three writes and no share openings, and let
        the cycle-1 parasitic error shrink. The chain summed to 1.3 to 1.6 mV.
@@ -65,7 +66,9 @@ from runs of the converter.
      - The basq_tg charge bench: at most 0.108 mV per event over 0.85 to 1.35 V and the
        three corners, alone on a stiff bus. Open, against 0.03 mV. In the converter every
        write opening left 0.40 to 0.52 mV (a typical convert run with the nodes printed),
-       because six to eight switches open on one bus at once; see R26.
+       because six to eight switches open on one bus at once; see R26. In the drawn pair the
+       writes and share openings together leave at most 0.14 to 0.25 LSB on a level
+       (``pair_level``, extracted, three corners).
    * - R7
      - Sleep at fast_hot with CLK running. About 60 clocked flops draw about 50 uA, which
        d_cosim hides.
@@ -84,10 +87,10 @@ from runs of the converter.
        gives bubbles in cycle 4 and about 35 dB SNDR.
      - serious
      - Every preamplifier is auto-zeroed in the sample phase, at most 0.3 mV rms residual.
-     - The design bench ``comp_offset``: 0.002 to 0.09 mV without mismatch at the three
-       corners; with 20 mismatch samples at typical (seed 1) the residual is 0.48 to
-       0.51 mV rms at 0.85, 1.10 and 1.35 V, open against 0.3 mV
-       (doc/notes/comp-offset-mismatch.md). The model is not built yet.
+     - The design bench ``comp_offset`` with 20 mismatch samples at typical (seed 1, schematic):
+       0.45 to 0.46 mV rms at 0.85, 1.10 and 1.35 V after the latch pair went to W = 32 um.
+       Open against 0.3 mV, with the attempts in doc/notes/comp-offset-mismatch.md. The model
+       is not built yet.
    * - R10
      - Code 2, cycle 4. Offset storage in the feedback path leaves the inverting input on
        the storage capacitor, so the follower's gain is 1 + Cp/C_os (about 1 mV).
@@ -105,7 +108,8 @@ from runs of the converter.
      - ``buffer_loop`` at every corner, ``convert`` at slow_cold. The design bench
        ``buf_settle`` leaves at most 0.011 mV at the end of a write at the three corners,
        but the storage loop's unity-gain frequency is 3.9 to 4.6 MHz, below the 20 MHz of
-       the plan; open as a budget, not as a miss of the write.
+       the plan; open as a budget, not as a miss of the write. At the five crossings
+       ``buf_settle`` leaves at most 0.022 mV (doc/crossings.md).
    * - R12
      - ``buffer_loop`` covered only basq_buf as a follower.
      - minor
@@ -121,9 +125,9 @@ from runs of the converter.
      - Fast and hot at low supply. An off PMOS sits only 0.27 V above a node at 1.35 V.
      - minor
      - Hold droop is run at this crossing, and the PMOS is lengthened if it misses.
-     - The basq_tg hold bench: 0.010 mV in 2 us at fast_hot, 0.58 mV at ff, 85 C and
-       1.62 V with the PMOS at L = 0.5 um (doc/notes/tg-hold-leakage.md). Open at the low
-       supply against 0.02 mV.
+     - The basq_tg hold bench: 0.010 mV in 2 us at fast_hot, 0.461 mV at ff, 85 C and
+       1.62 V, and ``convert`` at that crossing gives 0.875 LSB of threshold error. Three other
+       switches were tried and none is better on every count (doc/crossings.md). Open.
    * - R15
      - Slow_cold, nodes at 0.85 to 1.0 V. A source switch sized like a write switch gives
        about 20 ns into the bus.
@@ -265,3 +269,54 @@ from runs of the converter.
      - serious
      - A dlclkp_4 gate followed by a clkbuf_16.
      - ``power`` and ``sleep`` (doc/notes/logic-gated-clock-edge.md), ``ctrl_flow``.
+   * - R33
+     - Codes 2, 27, 62 and 108 at their centres, fast_hot: each one 1 LSB low. VS sat 0.09 to
+       0.43 LSB below VIN at the first strobe and fell by up to 0.35 LSB more in the frame.
+     - serious
+     - The comparator's reference input stays on VS until the sampling instant, with
+       half-size dummies, so the three input pairs are sampled already switched. The input
+       pair is W = 1 um. A dummy switch on VS cancels the sampler's pedestal.
+     - ``convert`` prints ``vs_err_lsb``: 0.106, 0.109 and 0.122 LSB at typical, slow_cold
+       and fast_hot, every held code converts to its own (signoff sim, extracted pair,
+       doc/notes/sampler-pedestal.md, comp-autozero.md). Met.
+   * - R34
+     - Every leaf cell was a grid of devices joined by labels, typed out by a general
+       schematic writer.
+     - serious
+     - Every leaf cell drawn by hand as a schematic, the writer removed.
+     - netgen matched each redrawn cell uniquely against the netlist of commit 397b917 before
+       any change, recorded in each cell's note. Done.
+   * - R35
+     - ``refgen_mc``'s operating point converged only by gmin stepping or the transient
+       fallback, with every switch open.
+     - minor
+     - The bench starts with every node at 0 V as the supply switches on (``uic``), and the
+       wake-up wait writes every node before the first frame.
+     - ``refgen_mc`` (doc/notes/refgen-defined-start.md). Done.
+   * - R36
+     - ``sleep`` at fast_hot: 4.23 uA of 5 uA with no split between the analog part and the
+       controller.
+     - minor
+     - The bench feeds the two halves through their own ammeters.
+     - ``sleep`` prints ``idd_analog_ua`` and ``idd_logic_ua``: 2.89 and 1.34 uA at fast_hot
+       (signoff sim, before the comparator change). Done.
+   * - R39
+     - A code centre at slow_cold with 0.25 LSB of VS error and 0.273 LSB of threshold error
+       converts one code low.
+     - serious
+     - One budget for the sum: worst VS error plus worst threshold error under 0.45 LSB.
+     - ``convert``: VS error 0.106 to 0.122 LSB, but the drawn pair brings the thresholds to
+       0.42 to 0.44 LSB, so the sum is 0.53 to 0.56 LSB. Open.
+   * - R40
+     - Crossings with typical transistors and both passive extremes show nothing.
+     - serious
+     - The passive crossings are ss, 1.62 V, -40 C with low passives and ff, 1.98 V, 85 C with
+       high ones.
+     - ``make crossings`` and doc/crossings.md: every block meets its targets there. The
+       misses are at ff, 1.62 V, 85 C (R14, and 81.5 dB of buffer gain against 82 dB).
+   * - R41
+     - A layout slip of 0.3 fF on one node is caught by nothing.
+     - serious
+     - The layout fault is a Cu unit drawn 2 % small, which LVS refuses.
+     - The fault of ``signoff/basq_refpair.toml`` (tests/faults/refpair_cu_small.patch). Done.
+

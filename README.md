@@ -96,19 +96,20 @@ the four starts at edge b = 15 + 14 (k - 1).
 
 | folder | content |
 |---|---|
-| cells | xschem leaf cells (buffers, switches, drivers, comparator, sampler, bias) |
+| cells | xschem leaf cells (buffers, switches, drivers, comparator, sampler, bias), drawn by hand |
 | spice | hand-written SPICE levels above the leaf cells, and the controller's two netlists |
 | rtl | the controller in SystemVerilog, its clock gate and its d_cosim wrapper |
 | benches | ngspice decks of the sign-off rows, design benches in benches/design, controller benches in benches/ctrl |
-| tools | the threshold measurement, the netlist and stimulus generators, plots |
+| layout | the Magic script of the drawn reference pair, basq_refpair |
+| tools | the threshold, pair-level and parasitic measurements, the netlist and stimulus generators, plots |
 | flow | synthesis of the controller to sky130_fd_sc_hd |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | design review, design notes and plots |
+| doc | design review, design notes, the crossings and plots |
 | tests | the measurement's tests, their cases and the planted faults |
 
 ## Building and testing
 
-The project needs the open tools of this machine: ngspice 45 with d_cosim, xschem, Verilator,
+The project needs the open tools of this machine: ngspice 45 with d_cosim, xschem, Magic, Netgen, KLayout, Verilator,
 Icarus Verilog, Yosys with read_slang, and the SKY130 kit under `$PDK_ROOT`. It also needs
 `signoff`, the sign-off command, which judges what the project builds. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed
@@ -117,5 +118,8 @@ is on the pending list, `signoff/pending`.
     make convert    # builds everything, runs one short conversion at typical and prints the codes
     make test       # signoff run on every configuration in signoff/, then the project's tests
 
-`make design` runs the block design benches, which are outside CI. `.ci/run` installs the
+`make layout` draws the reference pair into build/layout, `make design` runs the block design
+benches and `make crossings` runs the shortest bench of each block and the converter at the
+crossings of the supply, temperature and process ranges (doc/crossings.md). Those two are
+outside CI. `.ci/run` installs the
 Python packages, checks the tools, runs `make test` and prints the pending list.
