@@ -62,12 +62,13 @@ proc pin {name layer x y} {
 
 # Devices
 # A MOS is drawn with its gate contacts on one side only (dir 1: up, -1: down), a guard ring
-# with first metal on its left side, and first metal on every source and drain stripe.
+# with first metal on its left side, and first metal on every source and drain stripe unless
+# more asks the generator for less.
 
-proc mos {name model w l nf x y dir {sx 1} {tap 100}} {
+proc mos {name model w l nf x y dir {sx 1} {tap 100} {more {}}} {
     global dev
     box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf topc 1 botc 0 viagl $tap
+    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf topc 1 botc 0 viagl $tap {*}$more
     select cell $name
     if {$dir < 0} { upsidedown }
     if {$sx < 0} { sideways }
@@ -317,7 +318,7 @@ proc draw_share_half {cell model w wd l main dummy body inner} {
     load $cell
     set u [moswidth $l 1]
     mos da $model $wd $l 1 [expr {-$u}] 0 1
-    mos m $model $w $l 1 0 0 1 1 0
+    mos m $model $w $l 1 0 0 1 1 0 {viasrc +1 viadrn +1}
     mos db $model $wd $l 1 $u 0 1 -1
     set yb -1.9
     set yab -2.5
@@ -328,17 +329,15 @@ proc draw_share_half {cell model w wd l main dummy body inner} {
         sd $d 1 $yab
     }
 
-    # the main device's stripes end at once on second-metal jogs to the nearer stripe of each
-    # dummy, so that A and B do not run side by side down to their track
+    # The main device keeps first metal only on one contact at the bottom end of each stripe,
+    # and a first-metal jog leaves it at once for the nearer stripe of each dummy. A and B are
+    # the two nodes of a block, and first metal on the full stripes put 0.16 to 0.18 fF between
+    # them in each half, enough to move a held node when the other one is written.
     global dev
-    set yj [expr {$yb + 1.0}]
-    set yend [expr {$dev(m,off) - $w / 2.0}]
+    set yj [expr {$dev(m,off) - $w / 2.0 + 0.23}]
     foreach i {0 1} to [list [stripx da 1] [stripx db 1]] {
         set x [stripx m $i]
-        wire m1 0.23 $x $yend $x $yj
-        v1 $x $yj
-        wire m2 0.26 $x $yj $to $yj
-        v1 $to $yj
+        wire m1 0.23 $x $yj $to $yj
     }
     body da $yb
     body db $yb

@@ -59,7 +59,7 @@ All figures are from the extracted netlist, `signoff extract signoff/basq_refpai
 | other node of the block | 0.484 | 0.484 | 0.484 | 0.484 | 0.332 | 0.332 | 0.332 | 0.332 |
 | all wiring | 65.19 | 65.19 | 67.27 | 67.27 | 82.40 | 82.40 | 88.87 | 88.87 |
 
-The write and share pairs now differ by 0.008 fF or less, and nothing of the other block is left. The bus keeps 0.28 fF and the other node of the block 0.33 fF. Of each, 0.19 fF lies between the source and drain stripes of the two main devices of the switch, and most of the rest on the stripes' way out of it. Shielding cannot reach that without other devices. AZ and AZ_B differ by 0.084 fF. Putting AZ_B next to ST1 instead balanced them to 0.043 fF, but read 0.01 LSB worse at typical and fast_hot and the same at slow_cold (build/layout2/pair_v7_CORNER, extracted), so the order above was kept. The pair_cp row reads 0.0009 % of Cu for the difference between the nodes of a block (0.0008 % before).
+The write and share pairs now differ by 0.008 fF or less, and nothing of the other block is left. The bus keeps 0.28 fF and the other node of the block 0.33 fF. Of each, 0.19 fF lies between the source and drain stripes of the two main devices of the switch, and most of the rest on the stripes' way out of it. Shielding cannot reach that without other devices. AZ and AZ_B differ by 0.084 fF. Putting AZ_B next to ST1 instead balanced them to 0.043 fF, but read 0.01 LSB worse at typical and fast_hot and the same at slow_cold (build/layout2/pair_v7_CORNER, extracted), so the order above was kept. The pair_cp row reads 0.0009 % of Cu for the difference between the nodes of a block (0.0008 % before). The share-switch halves were changed again later, which brought the capacitance between the nodes of a block to 0.175 fF and the share gates to 0.067 to 0.075 fF on each node (see the note on the held node moved by the other node of its block).
 
 ## Level after the fix
 

@@ -32,7 +32,7 @@ From the buffer input the node runs to the channel on first metal between two VS
 The nodes of a block are images through the array centre. lb's quarter is la's turned by 180 degrees, and the channel and its exits on the right are images of those on the left, so lb sees la's wires point by point. The array and the share switches keep that symmetry.
 
 - MIM array: 4 x 4 units of 10 x 10 um. The 2 x 2 core holds la and lb on one diagonal and ra and rb on the other, so both pairs have one centroid. The twelve dummies have their top plate tied to their own bottom-plate contact. The bottom plates form one VSS sheet. Units right of the axis are turned by 180 degrees, so the array is its own image. The VSS line between the core rows is drawn on both sides of the axis as images.
-- Share switch: one switch cannot sit at the image point of both diagonals. Each share switch is therefore drawn as an NMOS half above the array and a PMOS half, turned, at its image below. la runs to A of the NMOS half and to B of the PMOS half, lb to the other two pins along the image wires. Both halves are mirror symmetric, so la and lb see the same devices, the same sides and the same wires. The main device's stripes end at once on second-metal jogs to the nearer dummy stripe, so that A and B do not run side by side to their track. The gate track nearer the devices then couples more into A and B, so it is ENB in the NMOS half and EN in the PMOS half, and the two halves together give each node SH and SH_B within 0.004 fF of each other. Both keep the device sizes of basq_tg (NMOS 0.84 um with two 0.42 um dummies, PMOS 1 um with two 0.51 um dummies), whose dummy widths are tuned per model bin (see the note on transmission gate charge per turn-off).
+- Share switch: one switch cannot sit at the image point of both diagonals. Each share switch is therefore drawn as an NMOS half above the array and a PMOS half, turned, at its image below. la runs to A of the NMOS half and to B of the PMOS half, lb to the other two pins along the image wires. Both halves are mirror symmetric, so la and lb see the same devices, the same sides and the same wires. The main device has first metal only on one contact at the bottom end of each stripe, and a first-metal jog leaves it at once for the nearer dummy stripe, so that A and B face each other on little first metal (see the note on the held node moved by the other node of its block). The gate track nearer the devices couples more into A and B, so it is ENB in the NMOS half and EN in the PMOS half, and the two halves together give each node SH and SH_B within 0.008 fF of each other. Both keep the device sizes of basq_tg (NMOS 0.84 um with two 0.42 um dummies, PMOS 1 um with two 0.51 um dummies), whose dummy widths are tuned per model bin (see the note on transmission gate charge per turn-off).
 - Write switch: B, the node, keeps its straight stripes and sits between a VSS and a VDD track. The dummies on its side are turned, so that their guard-ring metal mirrors that of A's side. EN lies on the inner gate track of both rows and ENB on the inner riser. B then sees EN and ENB within 0.013 fF of each other in the switch alone and within 0.007 fF in the pair. A's main stripes end on second-metal jogs to its own dummies, which moves A away from B.
 - Buffer: the main pair M1, M2 is four W = 5, L = 1 units in a row, M1 M2 M2 M1, the second half mirrored, in its own p-well in a deep n-well (the body is TAILM). The storage nodes AUXP and AUXN run side by side in every channel, between two quiet tracks and with the same length, so that the node, INN, OUT and AZ couple into both alike. In the gate channel of the bottom row the input track lies between INN and PD, two tracks from AZ_B and three from AZ. Every other device keeps the finger width of the schematic, so the extracted devices stay in the schematic's model bins.
 - The buffers of a and b are images of each other through the array centre (turned by 180 degrees).
@@ -48,8 +48,8 @@ The buffer has five device rows from the top: P1 (output PMOS MP7 as two 12-fing
 | figure | value |
 |---|---|
 | basq_refpair.area_um2 | 34364 um2 (219.4 x 156.6 um) |
-| la, lb | 82.399 fF, 82.400 fF |
-| ra, rb | 88.868 fF, 88.869 fF |
+| la, lb | 82.024 fF, 82.025 fF |
+| ra, rb | 88.487 fF, 88.488 fF |
 | coupling of a node to the other block's node and lines | none in the netlist |
 | AUXP, AUXN of each buffer: total, and to the node, INN and OUT | 57.76 and 57.68 fF, 1.54 and 1.44 fF |
 
@@ -58,5 +58,5 @@ The nodes of a block differ by 0.001 fF, and neighbour by neighbour they agree t
 ## Limits
 
 - The pair is large: the buffers are drawn for clean routing, with one track per net and channel, and the area row is a stretch row.
-- Each node keeps 0.28 fF to its bus and 0.33 fF to the other node of its block. Both sit mostly inside the switches: 0.19 fF of each between the source and drain stripes of the two main devices, the rest on the stripes' way out. Shielding cannot reach them without other devices.
+- Each node keeps 0.28 fF to its bus and 0.175 fF to the other node of its block, both inside the switches and mostly between the source and drain stripes of their main devices. Shielding cannot reach them without other devices. The second one moves a held node by about 0.24 mV when the other node of its block is written with the largest step, which is most of what the extracted pair still adds to the converter's threshold error.
 - The source switches and the buses are not matched pairwise beyond the quarter symmetry. They reach the nodes only through the write switches.
