@@ -65,6 +65,15 @@ proc pin {name layer x y} {
 # with first metal on its left side, and first metal on every source and drain stripe unless
 # more asks the generator for less.
 
+# move the selected cell so that its bounding box is centred at (x y)
+proc centre_selection {x y} {
+    set b [box values]
+    set dx [expr {[u $x] - ([lindex $b 0] + [lindex $b 2]) / 2}]
+    set dy [expr {[u $y] - ([lindex $b 1] + [lindex $b 3]) / 2}]
+    if {$dx >= 0} { move e $dx } else { move w [expr {-$dx}] }
+    if {$dy >= 0} { move n $dy } else { move s [expr {-$dy}] }
+}
+
 proc mos {name model w l nf x y dir {sx 1} {tap 100} {more {}}} {
     global dev
     box values 0 0 0 0
@@ -72,11 +81,7 @@ proc mos {name model w l nf x y dir {sx 1} {tap 100} {more {}}} {
     select cell $name
     if {$dir < 0} { upsidedown }
     if {$sx < 0} { sideways }
-    set b [box values]
-    set dx [expr {[u $x] - ([lindex $b 0] + [lindex $b 2]) / 2}]
-    set dy [expr {[u $y] - ([lindex $b 1] + [lindex $b 3]) / 2}]
-    if {$dx >= 0} { move e $dx } else { move w [expr {-$dx}] }
-    if {$dy >= 0} { move n $dy } else { move s [expr {-$dy}] }
+    centre_selection $x $y
     select clear
     set p [string match p* $model]
     array set dev [list $name,x $x $name,y $y $name,dir $dir $name,sx $sx $name,w $w $name,l $l $name,nf $nf \
@@ -383,11 +388,7 @@ proc resistor {name w l x y} {
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name w $w l $l viagl 0 viagr 0
     select cell $name
     clockwise 90
-    set b [box values]
-    set dx [expr {[u $x] - ([lindex $b 0] + [lindex $b 2]) / 2}]
-    set dy [expr {[u $y] - ([lindex $b 1] + [lindex $b 3]) / 2}]
-    if {$dx >= 0} { move e $dx } else { move w [expr {-$dx}] }
-    if {$dy >= 0} { move n $dy } else { move s [expr {-$dy}] }
+    centre_selection $x $y
     select clear
 }
 
@@ -398,11 +399,7 @@ proc mim {name c x y {turn 0}} {
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $c l $c
     select cell $name
     if {$turn} { clockwise 180 }
-    set b [box values]
-    set dx [expr {[u $x] - ([lindex $b 0] + [lindex $b 2]) / 2}]
-    set dy [expr {[u $y] - ([lindex $b 1] + [lindex $b 3]) / 2}]
-    if {$dx >= 0} { move e $dx } else { move w [expr {-$dx}] }
-    if {$dy >= 0} { move n $dy } else { move s [expr {-$dy}] }
+    centre_selection $x $y
     select clear
 }
 
