@@ -67,7 +67,7 @@ from runs of the converter.
        three corners, alone on a stiff bus. Open, against 0.03 mV. In the converter every
        write opening left 0.40 to 0.52 mV (a typical convert run with the nodes printed),
        because six to eight switches open on one bus at once; see R26. In the drawn pair the
-       writes and share openings together leave at most 0.14 to 0.25 LSB on a level
+       writes and share openings together leave at most 0.14 to 0.20 LSB on a level
        (``pair_level``, extracted, three corners).
    * - R7
      - Sleep at fast_hot with CLK running. About 60 clocked flops draw about 50 uA, which
@@ -277,7 +277,7 @@ from runs of the converter.
        half-size dummies, so the three input pairs are sampled already switched. The input
        pair is W = 1 um. A dummy switch on VS cancels the sampler's pedestal.
      - ``convert`` prints ``vs_err_lsb``: 0.106, 0.109 and 0.122 LSB at typical, slow_cold
-       and fast_hot, every held code converts to its own (signoff sim, extracted pair,
+       and fast_hot, every held code converts to its own (CI run of commit 9eb1266, extracted pair,
        doc/notes/sampler-pedestal.md, comp-autozero.md). Met.
    * - R34
      - Every leaf cell was a grid of devices joined by labels, typed out by a general
@@ -298,15 +298,18 @@ from runs of the converter.
        controller.
      - minor
      - The bench feeds the two halves through their own ammeters.
-     - ``sleep`` prints ``idd_analog_ua`` and ``idd_logic_ua``: 2.89 and 1.34 uA at fast_hot
-       (signoff sim, before the comparator change). Done.
+     - ``sleep`` prints ``idd_analog_ua`` and ``idd_logic_ua``: 2.81 and 1.34 uA of 4.15 uA at
+       fast_hot (CI run of commit 9eb1266). Done.
    * - R39
      - A code centre at slow_cold with 0.25 LSB of VS error and 0.273 LSB of threshold error
        converts one code low.
      - serious
      - One budget for the sum: worst VS error plus worst threshold error under 0.45 LSB.
-     - ``convert``: VS error 0.106 to 0.122 LSB, but the drawn pair brings the thresholds to
-       0.42 to 0.44 LSB, so the sum is 0.53 to 0.56 LSB. Open.
+     - ``convert`` in the CI run of commit 9eb1266 (extracted pair): VS error 0.106, 0.109 and
+       0.122 LSB and threshold error 0.296, 0.317 and 0.307 LSB at typical, slow_cold and
+       fast_hot, so the sum is 0.40 to 0.43 LSB. Met. The drawn pair first gave 0.42 to 0.44 LSB
+       of threshold error, from coupling between the nodes of a block inside the share switch
+       (doc/notes/layout-held-node.md).
    * - R40
      - Crossings with typical transistors and both passive extremes show nothing.
      - serious

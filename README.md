@@ -25,37 +25,55 @@ two nodes of a block remains.
 
 ## Results
 
-Figures from `signoff run signoff/basq.toml` in the CI run on a clean clone of commit 7e81f47 (2026-12-25), on
-the schematic netlists of the leaf cells with estimated wire loads on the SPICE levels. No
-layout is drawn yet, so no figure comes from an extracted netlist, and the model is not built.
-The worst corner is named; typical, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V,
-85 C) were run unless the row says otherwise.
+Figures from `.ci/run` on a clean clone of commit 9eb1266 (2026-12-25): `signoff run
+signoff/basq.toml` and `signoff run signoff/basq_refpair.toml`. The reference pair
+basq_refpair is drawn (layout/basq_refpair.tcl) and every converter bench simulates its C-only
+extraction. The other blocks are the schematic netlists of the leaf cells, with estimated wire
+loads on the SPICE levels, and the model is not built yet. The worst corner is named; typical,
+slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 85 C) were run unless the row says
+otherwise.
 
 | row | limit | result | source | status |
 |---|---|---|---|---|
-| conversion (held inputs, 8 codes) | at most 1 LSB | 1 LSB at all three corners | schematic | met |
-| conversion_ramp (16 frames) | at most 1 LSB | 1 LSB, typical only | schematic | met |
-| threshold_error | at most 0.5 LSB | 0.273 LSB at slow_cold (0.139 typical, 0.069 fast_hot) | schematic | open: the row holds the drawn basq_refpair |
-| threshold_error_mismatch (20 samples) | at most 1 LSB | 0.23 to 0.71 LSB at typical | schematic | open: the row holds the drawn basq_refpair |
-| wake_code | at most 1 LSB | 0 LSB at all three corners | schematic | met |
-| wake_time | at most 5 us | 4.05 us | schematic | met |
-| sleep_current | at most 5 uA | 4.23 uA at fast_hot (1.10 typical, 0.87 slow_cold) | schematic | met |
-| power (typical only) | at most 1.2 mW | 0.97 mW; fast_hot is not judged (1.34 mW in a `signoff sim` run before the larger class-A load, doc/notes/power-fast-hot.md) | schematic | met |
+| threshold_error | at most 0.5 LSB | 0.317 LSB at slow_cold (0.296 typical, 0.307 fast_hot) | extracted pair | met |
+| threshold_error_mismatch (20 samples) | at most 1 LSB | 0.20 to 0.62 LSB at typical | extracted pair | met |
+| conversion (held inputs, 8 codes) | at most 1 LSB | 0 LSB at all three corners | extracted pair | met |
+| conversion_ramp (16 frames) | at most 1 LSB | 1 LSB, typical only | extracted pair | met |
+| wake_code | at most 1 LSB | 0 LSB at all three corners | extracted pair | met |
+| wake_time | at most 5 us | 4.05 us | extracted pair | met |
+| sleep_current | at most 5 uA | 4.15 uA at fast_hot, of which 2.81 uA analog and 1.34 uA controller (1.10 typical, 0.86 slow_cold) | extracted pair | met |
+| power (typical only) | at most 1.2 mW | 0.973 mW | extracted pair | met |
 | buffer_stability | at least 50 deg | 61.3 deg at fast_hot (70.3 typical, 78.1 slow_cold) | schematic | met |
 | bias_startup | at most 1.5 us | 1.05 us at slow_cold | schematic | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL | met |
 | logic_routed, logic_slack | 0, at least 0 ns | 0 violations, 0.12 ns | routed controller | met |
+| pair_level (drawn pair alone) | at most 0.5 LSB | 0.201 LSB at fast_hot (0.182 typical, 0.141 slow_cold) | extracted pair | met |
+| pair_cp_difference | stretch | 0.0009 % of Cu | extracted pair | printed |
+| core_area, pair_area | stretch | 34364 um2 (219.4 x 156.6 um) | layout | printed |
 | sndr_dc, sndr_nyquist, model_agreement | 46 dB, 46 dB, 0.1 LSB | not built | model | open |
-| core_area | stretch | not drawn | layout | open |
 
-Every open item, with its best figure, is in `signoff/pending`. The switch controls of one
-frame, from a typical `convert` run (schematic), are plotted in `doc/plots/frame_controls.png`.
+The convert bench also prints the worst error of the held input VS against VIN: 0.106, 0.109
+and 0.122 LSB at typical, slow_cold and fast_hot, so VS error plus threshold error stays
+under 0.43 LSB at every corner. The drawn pair passes both DRC decks (KLayout and Magic's full
+rules) and LVS, and its planted fault, a unit capacitor drawn 2 % small, is caught by LVS.
+
+![The drawn reference pair](doc/plots/basq_refpair.png)
+
+The pair is 4 x 4 units of MIM in the middle, with la and lb on one diagonal of the core and ra
+and rb on the other, twelve dummies around them, a buffer with its write and source switch in
+each quarter, and the share switches split into an NMOS half above the array and a PMOS half
+below it (doc/notes/layout-refpair.md).
+
+Every open item, with its best figure, is in `signoff/pending`. The crossings of the ranges
+are in doc/crossings.md. The switch controls of one frame, from a typical `convert` run
+(schematic), are plotted in `doc/plots/frame_controls.png`.
 
 Bench times in that CI run (one ngspice thread a run, 8 cores, runs side by side): convert
-4.5 to 5 minutes a corner, ramp 8.5 minutes, refgen_mc 3.5 to 4.5 minutes a sample, power 13
-minutes, sleep 3.5 minutes and wake 3 minutes a corner, ctrl_flow 2.5 minutes, buffer_loop,
-bias_start and the controller benches a few seconds. The sign-off check took 1511 s and the
-whole of `.ci/run` 1531 s.
+about 8 minutes a corner, ramp 13 minutes, refgen_mc 5.3 to 6.8 minutes a sample, power 15
+minutes, sleep 4 to 8 minutes and wake 5 to 5.5 minutes a corner, the pair bench under half a
+minute, buffer_loop, bias_start and the controller benches a few seconds. The sign-off of
+signoff/basq.toml took 2058 s, that of signoff/basq_refpair.toml under a minute, and the whole
+of `.ci/run` 2114 s.
 
 ## Ports
 

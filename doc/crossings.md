@@ -48,8 +48,8 @@ The droop reaches the converter. `signoff sim benches/design/crossings.toml conv
 ff_hot_low` (commit f6148cc, reference pair from its SPICE level, comparator and sampler before
 commit 5128795) gives thresh_err_lsb = 0.875 against the specification's 0.5 LSB, and codes
 2, 27, 62 and 108 come out 1 LSB low. Nodes near VREFN rise while they float below a bus or a
-neighbour at a higher level. The three signed-off corners are not affected (0.42 to 0.44 LSB
-with the drawn pair).
+neighbour at a higher level. The three signed-off corners are not affected (0.30 to 0.32 LSB
+with the drawn pair in the CI run of commit 9eb1266).
 
 We tried three other switches on the schematic (tg_hold, tg_charge, tg_ron and convert at the
 crossing). None is better on every count, so basq_tg is unchanged and the case stays on the
