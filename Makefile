@@ -49,13 +49,17 @@ $(LOGIC_CELLS): $(BUILD)/synth/basq_ctrl.v tools/vlog2spice.py
 	python3 tools/vlog2spice.py $< $(KIT_CELLS) $@
 
 # Drawn reference pair: Magic in batch writes build/layout/basq_refpair.mag, its subcells and GDS
+# The folder is drawn anew only when the script changes, and a failed run leaves no .mag behind.
+LAYOUT := $(BUILD)/layout/basq_refpair.mag
 .PHONY: layout
-layout:
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/basq_refpair.tcl
 	rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-	  $(CURDIR)/layout/basq_refpair.tcl < /dev/null > magic.log 2>&1 || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+	  $(CURDIR)/layout/basq_refpair.tcl < /dev/null > magic.log 2>&1 || { tail -20 $(BUILD)/layout/magic.log; rm -f $@; exit 1; }
 	test -f $(BUILD)/layout/basq_refpair.mag -a -f $(BUILD)/layout/basq_refpair.gds && ! grep -q '^Error' $(BUILD)/layout/magic.log \
-	  || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+	  || { tail -20 $(BUILD)/layout/magic.log; rm -f $@; exit 1; }
 
 # A short conversion at the typical corner
 convert: all
@@ -86,6 +90,37 @@ crossings: all
 	signoff sim benches/design/crossings.toml \
 	  $$(sed -n 's/^name = "\(.*\)"/\1/p' benches/design/crossings.toml) \
 	  --corner $(CROSSINGS) --out $(BUILD)/crossings
+
+# Real-number model (outside CI): long records at three corners, each on the parameters of
+# its own `model` bench run, which is made when build/model/CORNER has none yet. With
+# MODEL_PARAMS=FILE every corner runs on that ready file instead, and the plot stays in build/model.
+MODEL_CORNERS := typical slow_cold fast_hot
+MODEL_PARAMS ?=
+MODEL_PLOTS := $(if $(MODEL_PARAMS),$(BUILD)/model,doc/plots)
+
+define model_sweep
+	@mkdir -p $(BUILD)/model; runs=""; \
+	for corner in $(MODEL_CORNERS); do \
+	  if [ -n "$(MODEL_PARAMS)" ]; then params=$(MODEL_PARAMS); else \
+	    params=$(BUILD)/model/$$corner/spec/model/$$corner/blocks/params.txt; \
+	    [ -f $$params ] || signoff sim signoff/basq.toml model --corner $$corner --out $(BUILD)/model/$$corner \
+	      > $(BUILD)/model/$$corner.log 2>&1 || echo "model bench at $$corner failed, see $(BUILD)/model/$$corner.log"; \
+	  fi; \
+	  runs="$$runs --run $$corner=$$params"; \
+	done; \
+	python3 tools/model_sweeps.py $(1) $$runs $(if $(MODEL_PARAMS),--ready) --plots $(MODEL_PLOTS) \
+	  --logs $(BUILD)/model --results $(BUILD)/model/$(1).txt
+endef
+
+.PHONY: model-linearity model-spectrum model-mismatch
+model-linearity:
+	$(call model_sweep,linearity)
+
+model-spectrum:
+	$(call model_sweep,spectrum)
+
+model-mismatch:
+	$(call model_sweep,mismatch)
 
 clean:
 	rm -rf $(BUILD)

@@ -23,8 +23,12 @@ VVIN vin_src 0 1.227930
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save pd dvalid d7 d6 d5 d4 d3 d2 d1 d0
+save pd ready dvalid d7 d6 d5 d4 d3 d2 d1 d0 xbasq.xana.vs xbasq.xana.th1 xbasq.xana.mid xbasq.xana.th2
 tran 0.5n 15.3u 0 4n
-wrdata levels.txt pd dvalid d0 d1 d2 d3 d4 d5 d6 d7
+let vs = v(xbasq.xana.vs)
+let th1 = v(xbasq.xana.th1)
+let mid = v(xbasq.xana.mid)
+let th2 = v(xbasq.xana.th2)
+wrdata levels.txt pd ready dvalid d0 d1 d2 d3 d4 d5 d6 d7 vs th1 mid th2
 .endc
 .end

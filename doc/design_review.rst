@@ -119,8 +119,11 @@ from runs of the converter.
    * - R13
      - ``model_agree`` had no transistor threshold errors to compare with.
      - minor
-     - ``model_agree`` simulates basq_dac with the extracted pair on the four sequences.
-     - Open: the model and the drawn pair are not built yet.
+     - ``model_agree`` simulates basq_dac with the extracted pair on the sequences of codes 27,
+       62, 108, 177, 193 and 198 itself, at reltol 1e-5 (doc/notes/model-agree-tolerance.md).
+     - ``model_agree`` at every corner. Before the CI run: 0.0175 LSB at typical and 0.0156 LSB at
+       fast_hot (``signoff sim``), 0.065 LSB at slow_cold (the stored transistor run against
+       the model). Done.
    * - R14
      - Fast and hot at low supply. An off PMOS sits only 0.27 V above a node at 1.35 V.
      - minor
@@ -300,6 +303,26 @@ from runs of the converter.
      - The bench feeds the two halves through their own ammeters.
      - ``sleep`` prints ``idd_analog_ua`` and ``idd_logic_ua``: 2.81 and 1.34 uA of 4.15 uA at
        fast_hot (CI run of commit 9eb1266). Done.
+   * - R37
+     - The model's comparator offsets at a corner without mismatch are near zero, while the
+       spread over mismatch is the largest SNDR term. signoff turns mismatch on only for a row
+       with samples.
+     - serious
+     - The model bench runs the comparator's and the buffers' offset decks itself over four
+       fixed seeds of the kit's mismatch models at the corner (``MC_MM_SWITCH`` and
+       ``pre_setseed``), and the model draws its offsets from that spread with a fixed seed.
+     - ``model`` at every corner (tools/model_blocks.py). The comparators' spread is 0.56, 0.55 and
+       1.65 mV rms at typical, slow_cold and fast_hot over 12 draws
+       (doc/notes/model-comp-offset-fast-hot.md), which leaves sndr_dc open at fast_hot (R9).
+   * - R38
+     - ``model_agree`` with noise in the model differs from silent transistors by about 0.33 LSB
+       at its worst threshold.
+     - serious
+     - ``model_agree`` makes its own block simulations, runs the model noise-free with the
+       corner's nominal offsets, and plays codes 27, 62, 108, 177, 193 and 198. The block
+       simulations also measure the couplings of the drawn pair's nodes, the closed and first
+       shares and the sample-phase writes (doc/notes/model-event-coupling.md).
+     - ``model_agree``: see R13. Done.
    * - R39
      - A code centre at slow_cold with 0.25 LSB of VS error and 0.273 LSB of threshold error
        converts one code low.

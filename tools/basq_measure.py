@@ -141,7 +141,10 @@ def wake(data, vdd):
 
 
 def analyse(data, vdd, before=0.2e-9):
-    """Per-frame codes and threshold errors of one run."""
+    """Per-frame codes and threshold errors of one run.
+
+    cycle_errors_lsb holds every threshold error of a frame, [th1, mid, th2] for each cycle.
+    """
     half = vdd / 2
     strobes = crossings(data["time"], data["strobe"], half)
     valids = crossings(data["time"], data["dvalid"], half)
@@ -163,21 +166,21 @@ def analyse(data, vdd, before=0.2e-9):
         vin = value_at(data["time"], data["vin"], sampling_instant(data, frame_strobes[0], half))
         decided = quadrants(code)
 
-        errors = []
+        cycle_errors = []
         vs = []
         vs_errors = []
         for cycle, when in enumerate(frame_strobes):
             ideal = ideal_levels(vrefp, vrefn, decided[:cycle])
-            for name, target in zip(("th1", "mid", "th2"), ideal):
-                level = value_at(data["time"], data[name], when - before)
-                errors.append((level - target) / lsb)
+            cycle_errors.append([(value_at(data["time"], data[name], when - before) - target) / lsb
+                                 for name, target in zip(("th1", "mid", "th2"), ideal)])
             vs.append(value_at(data["time"], data["vs"], when - before))
             vs_errors.append((vs[-1] - vin) / lsb)
 
         frames.append({
             "code": code,
             "ideal_code": ideal_code(vin, vrefp, vrefn),
-            "thresh_err_lsb": worst(errors),
+            "thresh_err_lsb": worst([error for errors in cycle_errors for error in errors]),
+            "cycle_errors_lsb": cycle_errors,
             "vs_err_lsb": worst(vs_errors),
             "vs_drift_mv": 1e3 * (max(vs) - min(vs)),
             "vs_first": vs[0],

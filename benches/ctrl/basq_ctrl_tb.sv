@@ -1,4 +1,4 @@
-// Self-checking bench of basq_ctrl around an ideal reference generator.
+// Self-checking bench of basq_ctrl around the real-number model of the analog part.
 `timescale 1ns / 1ps
 
 module basq_ctrl_tb;
@@ -15,8 +15,17 @@ module basq_ctrl_tb;
   logic [7:0] write, source;
   logic [3:0] share;
   logic [1:0] midsel;
+  real vin = 1.1;
+  real vrefp = VREFP;
+  real vrefn = VREFN;
 
   basq_ctrl #(.CYCLES(4)) dut (.*);
+
+  // run_logic.sh gives the model its parameters, no noise and the corner's nominal offsets
+  basq_model model (
+      .vin, .vrefp, .vrefn, .sample, .autozero, .refsw, .strobe, .write, .source, .share,
+      .midsel, .pd_analog, .c_th1, .c_mid, .c_th2
+  );
 
   int failures = 0;
   bit clock_on = 1'b1;
@@ -28,13 +37,7 @@ module basq_ctrl_tb;
     $display("FAIL %0t ns: %s", $time, what);
   endtask
 
-  // Ideal reference generator
   // node order: left a, left b, right a, right b, up hi, up lo, down hi, down lo
-  real node[8];
-  real weight[8] = '{1.0, 1.0, 1.0, 1.0, 3.0, 1.0, 1.0, 3.0};
-  real vin, vs;
-  real bus_top, bus_bottom;
-
   function automatic bit is_top(input int i);
     return (i % 2) == 0;
   endfunction
@@ -45,59 +48,62 @@ module basq_ctrl_tb;
     return n;
   endfunction
 
-  function automatic void share_pair(input int i, input int j);
-    real v;
-    v = (weight[i] * node[i] + weight[j] * node[j]) / (weight[i] + weight[j]);
-    node[i] = v;
-    node[j] = v;
-  endfunction
-
-  // Evaluate the analog side just after the switches move
+  // Bus rules, just after the switches move
   always @(sample, refsw, write, source, share, midsel) begin
     #1;
-    if (sample) vs = vin;
-
     if (ones(source & 8'h55) > 1 || ones(source & 8'haa) > 1)
       fail($sformatf("two sources on one bus %b phase %0d q %b", source, dut.phase, dut.q));
     if (refsw && source != 0) fail("reference and a source on a bus");
     if ((write & source) != 0) fail("a node written from its own buffer");
     if (midsel == 2'b11) fail("both MID selects closed");
-
-    bus_top = refsw ? VREFP : 0.0;
-    bus_bottom = refsw ? VREFN : 0.0;
     for (int i = 0; i < 8; i++)
-      if (source[i]) begin
-        if (is_top(i)) bus_top = node[i];
-        else bus_bottom = node[i];
-      end
-
-    for (int i = 0; i < 8; i++)
-      if (write[i]) begin
-        if (!refsw && !(source & (is_top(i) ? 8'h55 : 8'haa))) fail("write from a floating bus");
-        node[i] = is_top(i) ? bus_top : bus_bottom;
-      end
-
-    if (share[0]) share_pair(0, 1);
-    if (share[1]) share_pair(2, 3);
-    if (share[2]) share_pair(4, 5);
-    if (share[3]) share_pair(6, 7);
+      if (write[i] && !refsw && !(source & (is_top(i) ? 8'h55 : 8'haa))) fail("write from a floating bus");
   end
 
-  // Comparators decide on the strobe and hold until the next
+  // Decisions against the model's own errors
+  // A decision can differ from an ideal comparator's only where the input lies within that
+  // decision's error of the ideal threshold, and only on the side the error points to, so the
+  // frame's worst error each way bounds how far from a code edge a code may be one off.
+  real sampled_vin, top_ideal, bottom_ideal;
+  real frame_up = 0.0, frame_down = 0.0, last_up = 0.0, last_down = 0.0, largest_error = 0.0;
+
+  always @(negedge sample) begin
+    sampled_vin = vin;
+    top_ideal = VREFP;
+    bottom_ideal = VREFN;
+    frame_up = 0.0;
+    frame_down = 0.0;
+  end
+
+  always @(posedge dvalid) begin
+    last_up = frame_up;
+    last_down = frame_down;
+    if (frame_up > largest_error) largest_error = frame_up;
+    if (frame_down > largest_error) largest_error = frame_down;
+  end
+
   always @(posedge strobe) begin
-    real vmid;
-    #2;
-    case (midsel)
-      2'b01: vmid = node[0];
-      2'b10: vmid = node[2];
-      default: begin
-        fail("MID input not selected at the strobe");
-        vmid = 0.0;
-      end
-    endcase
-    c_th1 = vs > node[4];
-    c_mid = vs > vmid;
-    c_th2 = vs > node[7];
+    real step, ideal[3], level[3], offset[3], shift;
+    logic [1:0] q;
+
+    if (!(midsel == 2'b01 && share[0] && !share[1]) && !(midsel == 2'b10 && share[1] && !share[0]))
+      fail($sformatf("MID input not on the sharing pair at the strobe: midsel %b share %b", midsel, share));
+
+    #1;
+    step = (top_ideal - bottom_ideal) / 4.0;
+    ideal = '{bottom_ideal + 3.0 * step, bottom_ideal + 2.0 * step, bottom_ideal + step};
+    level = '{model.th1_level, model.mid_level, model.th2_level};
+    offset = '{model.comp_offset_th1, model.comp_offset_mid, model.comp_offset_th2};
+    for (int k = 0; k < 3; k++) begin
+      // positive when the comparator sees the input higher than an ideal one would
+      shift = ((model.vs_level - level[k] - offset[k]) - (sampled_vin - ideal[k])) / LSB;
+      if (shift > frame_up) frame_up = shift;
+      if (-shift > frame_down) frame_down = -shift;
+    end
+
+    q = {c_mid, c_mid ? c_th1 : c_th2};
+    bottom_ideal = bottom_ideal + q * step;
+    top_ideal = bottom_ideal + step;
   end
 
   // Outputs in sleep
@@ -151,13 +157,23 @@ module basq_ctrl_tb;
     return c;
   endfunction
 
+  int one_off = 0;
+
   task automatic convert(input int code_in);
+    int expected;
     vin = VREFN + (code_in + 0.5) * LSB;
     @(posedge dvalid);
     // the code of the frame that sampled vin comes out with the next DVALID
     @(posedge dvalid);
     #1;
-    if (dout != 8'(ideal_code(vin))) fail($sformatf("code %0d read as %0d", code_in, dout));
+    expected = ideal_code(vin);
+    if (int'(dout) == expected) return;
+
+    // one off is accepted only within the frame's own error of the edge between the codes
+    if (int'(dout) == expected + 1 && VREFN + (expected + 1) * LSB - vin <= last_up * LSB) one_off++;
+    else if (int'(dout) == expected - 1 && vin - (VREFN + expected * LSB) <= last_down * LSB) one_off++;
+    else fail($sformatf("code %0d read as %0d, model error %.3f LSB up and %.3f LSB down",
+                        code_in, dout, last_up, last_down));
   endtask
 
   task automatic check_dvalid_width;
@@ -193,13 +209,6 @@ module basq_ctrl_tb;
   int bench_codes[10] = '{2, 27, 62, 65, 108, 177, 190, 193, 198, 253};
 
   initial begin
-    vin = 1.1;
-    vs = 0.0;
-    c_th1 = 1'b0;
-    c_mid = 1'b0;
-    c_th2 = 1'b0;
-    foreach (node[i]) node[i] = 0.0;
-
     // reset and wake
     #100 rst_n = 1'b1;
     check_wake("reset release");
@@ -245,6 +254,8 @@ module basq_ctrl_tb;
     check_wake("PD with CLK stopped");
     convert(200);
 
+    $display("ctrl_tb: %0d codes one off within the model's error, largest error at a decision %.3f LSB",
+             one_off, largest_error);
     $display("ctrl_tb: %0d failures", failures);
     $display("failures = %0d", failures);
     $finish;
