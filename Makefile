@@ -113,6 +113,9 @@ define model_sweep
 endef
 
 .PHONY: model-linearity model-spectrum model-mismatch
+# the model bench simulates the blocks on their netlists and the drawn pair's extraction
+model-linearity model-spectrum model-mismatch: netlists $(LAYOUT)
+
 model-linearity:
 	$(call model_sweep,linearity)
 

@@ -51,10 +51,25 @@ fast_hot, as before, and `comp_current` 15.0, 14.7 and 15.5 uA.
 and 8.53 mV at 0.85 V for samples 1 to 4 (6.6 to 7.4 mV at the other levels for samples 2 and 4),
 where the low-Vt cascode gave -0.31 and 0.13 mV for samples 1 and 2. A trace of samples 1 to 4 just before the
 strobe leaves 0.47 V or more across M3 and M4 at slow_cold, so it is not the headroom of the cascode. The cause is
-not yet found, and the change must not go into the design as it stands. A cascode with a Vgs
-between the two (a longer or narrower low-Vt device) is the next thing to try.
+not yet found, and the change must not go into the design as it stands.
+
+**Tried next:** a cascode with a Vgs between the two, as a longer and narrower low-Vt device. On the
+same 12 samples at fast_hot with 7.2 uA (36 draws):
+
+| M3 and M4 (nfet_01v8_lvt) | rms | largest draw |
+|---|---|---|
+| W = 2 um, L = 0.5 um (the design) | 1.40 mV | 3.26 mV |
+| W = 1 um, L = 1 um | 1.19 mV | 2.66 mV |
+| W = 0.5 um, L = 2 um | 1.21 mV | -3.37 mV |
+
+A smaller W/L raises Vgs only slowly in the moderate inversion where the cascode runs, so neither
+comes near the 0.49 mV of the standard-Vt device, and neither went into the design. What is left to
+try is a smaller stored output offset, from a better-matched input pair, weighed against the gate
+charge that the narrow pair was chosen for, or less bias current at the hot corners.
 
 Runs (schematic): `signoff sim benches/design/comp.toml comp_offset --corner CORNER --samples 12`,
+and for the longer cascodes a scratch configuration over copies of the netlist with M3 and M4 resized
+(`--corner fast_hot --samples 12 --at ib=7.2u`),
 and the 7.2 uA rows with a copy of that deck whose bias source is a parameter (`--at ib=7.2u`).
 `comp_speed`, `comp_kick`, `comp_current` and `comp_noise` at the three corners on the new netlist.
 The figures of the old cascode in the last two columns are those of the latch-speed and gate-charge
