@@ -104,7 +104,7 @@ define model_sweep
 	  if [ -n "$(MODEL_PARAMS)" ]; then params=$(MODEL_PARAMS); else \
 	    params=$(BUILD)/model/$$corner/spec/model/$$corner/blocks/params.txt; \
 	    [ -f $$params ] || signoff sim signoff/basq.toml model --corner $$corner --out $(BUILD)/model/$$corner \
-	      > $(BUILD)/model/$$corner.log 2>&1 || echo "model bench at $$corner failed, see $(BUILD)/model/$$corner.log"; \
+	      > $(BUILD)/model/$$corner.log 2>&1 || echo "model bench at $$corner: a row missed or a run failed, see $(BUILD)/model/$$corner.log"; \
 	  fi; \
 	  runs="$$runs --run $$corner=$$params"; \
 	done; \

@@ -154,7 +154,7 @@ N 380 -350 500 -350 {}
 T {CDA, CDB: 15 MHz, follows a share step
 by the strobe, 0.13 mV noise; two, so the
 plate parasitics match} 560 -420 0 0 0.12 0.12 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 180 -220 0 0 {name=M3 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 180 -220 0 0 {name=M3 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -162,7 +162,7 @@ N 160 -220 140 -220 {}
 C {lab_pin.sym} 140 -220 0 0 {name=l19 lab=VDD}
 N 200 -220 220 -220 {}
 C {lab_pin.sym} 220 -220 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 -220 0 1 {name=M4 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 520 -220 0 1 {name=M4 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -170,7 +170,9 @@ N 540 -220 560 -220 {}
 C {lab_pin.sym} 560 -220 0 1 {name=l21 lab=VDD}
 N 500 -220 480 -220 {}
 C {lab_pin.sym} 480 -220 0 0 {name=l22 lab=VSS}
-T {M3, M4: cascode, blocks the latch kick} 580 -250 0 0 0.15 0.15 {}
+T {M3, M4: cascode, blocks the latch kick;
+standard Vt, keeps its drain-source
+voltage at fast_hot} 580 -280 0 0 0.15 0.15 {}
 N 200 -190 200 -160 {}
 N 500 -190 500 -160 {}
 C {lab_wire.sym} 200 -160 0 0 {name=l23 lab=CA1}
@@ -264,7 +266,7 @@ N 1100 -100 1880 -100 {}
 N 1880 -100 1880 -300 {}
 N 1880 -300 1740 -300 {}
 C {lab_wire.sym} 920 -100 0 0 {name=l38 lab=LB}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -230 0 0 {name=MRA L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -230 0 0 {name=MRA L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -286,7 +288,7 @@ N 1100 -230 1120 -230 {}
 C {lab_pin.sym} 1120 -230 0 1 {name=l43 lab=VSS}
 N 1100 -200 1100 -180 {}
 C {lab_pin.sym} 1100 -180 0 1 {name=l44 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -30 0 0 {name=MRB L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -30 0 0 {name=MRB L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -298,7 +300,8 @@ C {lab_pin.sym} 940 -30 0 1 {name=l46 lab=VSS}
 N 920 0 920 20 {}
 C {lab_pin.sym} 920 20 0 1 {name=l47 lab=IBIAS}
 T {MRA, MRB: minimum,
-matched injection} 860 60 0 0 0.15 0.15 {}
+matched injection; low Vt,
+so they pass IBIAS at slow_cold} 860 60 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 -30 0 0 {name=MKB L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

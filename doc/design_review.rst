@@ -90,7 +90,13 @@ from runs of the converter.
      - The design bench ``comp_offset`` with 20 mismatch samples at typical (seed 1, schematic):
        0.45 to 0.46 mV rms at 0.85, 1.10 and 1.35 V after the latch pair went to W = 32 um.
        Open against 0.3 mV, with the attempts in doc/notes/comp-offset-mismatch.md. The model
-       is not built yet.
+       bench drew 0.56, 0.55 and 1.65 mV rms at typical, slow_cold and fast_hot (R37): at
+       fast_hot the preamplifier's low-Vt cascodes lost their headroom with the larger bias
+       current. The cascodes are now standard-Vt and the auto-zero switches of the latch inputs
+       low-Vt, since the standard-Vt switches failed to pass IBIAS at slow_cold
+       (doc/notes/comp-offset-fast-hot.md). The model bench now draws 0.51, 0.56 and 0.60 mV rms
+       (``signoff sim`` before the CI run), and ``comp_offset`` gives 0.46 to 0.49 mV rms at
+       typical over 20 samples. Still open against 0.3 mV.
    * - R10
      - Code 2, cycle 4. Offset storage in the feedback path leaves the inverting input on
        the storage capacitor, so the follower's gain is 1 + Cp/C_os (about 1 mV).
@@ -311,9 +317,10 @@ from runs of the converter.
      - The model bench runs the comparator's and the buffers' offset decks itself over four
        fixed seeds of the kit's mismatch models at the corner (``MC_MM_SWITCH`` and
        ``pre_setseed``), and the model draws its offsets from that spread with a fixed seed.
-     - ``model`` at every corner (tools/model_blocks.py). The comparators' spread is 0.56, 0.55 and
-       1.65 mV rms at typical, slow_cold and fast_hot over 12 draws
-       (doc/notes/model-comp-offset-fast-hot.md), which leaves sndr_dc open at fast_hot (R9).
+     - ``model`` at every corner (tools/model_blocks.py). The comparators' spread over 12 draws
+       was 1.65 mV rms at fast_hot (doc/notes/model-comp-offset-fast-hot.md), which left sndr_dc at
+       45.1 dB there, and is 0.51, 0.56 and 0.60 mV rms at typical, slow_cold and fast_hot since
+       the comparator change of R9. Done.
    * - R38
      - ``model_agree`` with noise in the model differs from silent transistors by about 0.33 LSB
        at its worst threshold.

@@ -119,10 +119,11 @@ the four starts at edge b = 15 + 14 (k - 1).
 | rtl | the controller in SystemVerilog, its clock gate and its d_cosim wrapper |
 | benches | ngspice decks of the sign-off rows, design benches in benches/design, controller benches in benches/ctrl |
 | layout | the Magic script of the drawn reference pair, basq_refpair |
-| tools | the threshold, pair-level and parasitic measurements, the netlist and stimulus generators, plots |
+| model | the real-number model of the analog part, its top around the controller, and the decks of its block simulations |
+| tools | the threshold, pair-level, parasitic, SNDR and linearity measurements, the model's block simulations and benches, the netlist and stimulus generators, plots |
 | flow | synthesis of the controller to sky130_fd_sc_hd |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | design review, design notes, the crossings and plots |
+| doc | datasheet, design review, design notes, the crossings and plots |
 | tests | the measurement's tests, their cases and the planted faults |
 
 ## Building and testing
@@ -136,6 +137,9 @@ is on the pending list, `signoff/pending`.
     make convert    # builds everything, runs one short conversion at typical and prints the codes
     make test       # signoff run on every configuration in signoff/, then the project's tests
 
+`make model-linearity`, `make model-spectrum` and `make model-mismatch` run the records that are
+too long for CI on the model (a slow ramp for INL and DNL, a 16384-point spectrum, and 200
+mismatch draws), each with the parameters of a `model` run at typical, slow_cold and fast_hot.
 `make layout` draws the reference pair into build/layout, `make design` runs the block design
 benches and `make crossings` runs the shortest bench of each block and the converter at the
 crossings of the supply, temperature and process ranges (doc/crossings.md). Those two are
