@@ -95,8 +95,10 @@ from runs of the converter.
        current. The cascodes are now standard-Vt and the auto-zero switches of the latch inputs
        low-Vt, since the standard-Vt switches failed to pass IBIAS at slow_cold
        (doc/notes/comp-offset-fast-hot.md). The model bench now draws 0.51, 0.56 and 0.60 mV rms
-       (``signoff sim`` before the CI run), and ``comp_offset`` gives 0.46 to 0.49 mV rms at
-       typical over 20 samples. Still open against 0.3 mV.
+       (CI run of e667bec), and ``comp_offset`` gives 0.46 to 0.49 mV rms at
+       typical over 20 samples. Still open against 0.3 mV: sndr_dc is met at every corner with the
+       bench's draw (46.42 dB at fast_hot), but over 200 draws of the model only 41 % reach 46 dB
+       at fast_hot and 72.5 % at typical (``make model-mismatch``, doc/datasheet.md).
    * - R10
      - Code 2, cycle 4. Offset storage in the feedback path leaves the inverting input on
        the storage capacitor, so the follower's gain is 1 + Cp/C_os (about 1 mV).
@@ -127,9 +129,8 @@ from runs of the converter.
      - minor
      - ``model_agree`` simulates basq_dac with the extracted pair on the sequences of codes 27,
        62, 108, 177, 193 and 198 itself, at reltol 1e-5 (doc/notes/model-agree-tolerance.md).
-     - ``model_agree`` at every corner. Before the CI run: 0.0175 LSB at typical and 0.0156 LSB at
-       fast_hot (``signoff sim``), 0.065 LSB at slow_cold (the stored transistor run against
-       the model). Done.
+     - ``model_agree`` at every corner: 0.018, 0.066 and 0.016 LSB at typical, slow_cold and
+       fast_hot against 0.1 LSB (CI run of e667bec). Done.
    * - R14
      - Fast and hot at low supply. An off PMOS sits only 0.27 V above a node at 1.35 V.
      - minor

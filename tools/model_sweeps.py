@@ -113,6 +113,17 @@ def pyplot():
     return matplotlib.pyplot
 
 
+def save_small(figure, path):
+    """Writes a figure as a PNG of 32 colours, small enough for the repository."""
+    import io
+    from PIL import Image
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=120)
+    buffer.seek(0)
+    image = Image.open(buffer).convert("RGB")
+    image.quantize(colors=32, method=Image.Quantize.FASTOCTREE).save(path, optimize=True)
+
+
 def plot_linearity(results, path, note):
     plt = pyplot()
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(8, 6), sharex=True)
@@ -129,7 +140,7 @@ def plot_linearity(results, path, note):
     for axis in (upper, lower):
         axis.grid(True, linewidth=0.3)
     figure.tight_layout()
-    figure.savefig(path, dpi=120)
+    save_small(figure, path)
     plt.close(figure)
 
 
@@ -150,7 +161,7 @@ def plot_spectrum(corner, figures, path, note):
     axis.set_title(f"BASQ model at {corner}, {SPECTRUM_POINTS} points, SNDR {figures['sndr_dc_db']:.2f} dB ({note})",
                    fontsize=9)
     figure.tight_layout()
-    figure.savefig(path, dpi=120)
+    save_small(figure, path)
     plt.close(figure)
 
 

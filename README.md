@@ -25,11 +25,14 @@ two nodes of a block remains.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 9eb1266 (2026-12-25): `signoff run
-signoff/basq.toml` and `signoff run signoff/basq_refpair.toml`. The reference pair
-basq_refpair is drawn (layout/basq_refpair.tcl) and every converter bench simulates its C-only
-extraction. The other blocks are the schematic netlists of the leaf cells, with estimated wire
-loads on the SPICE levels, and the model is not built yet. The worst corner is named; typical,
+The datasheet, [doc/datasheet.md](doc/datasheet.md), has every row and printed figure with its
+minimum, typical and maximum, and the plots. The rows below are from `.ci/run` on a clean clone of
+commit e667bec (2026-12-25): `signoff run signoff/basq.toml` and `signoff run
+signoff/basq_refpair.toml`, both SIGNOFF PASS. The reference pair basq_refpair is drawn
+(layout/basq_refpair.tcl) and every converter bench simulates its C-only extraction. The other
+blocks are the schematic netlists of the leaf cells, with estimated wire loads on the SPICE levels.
+The SNDR rows run the real-number model (model/basq_model.sv) under the controller's RTL, with
+every parameter from block simulations at the corner. The worst corner is named; typical,
 slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 85 C) were run unless the row says
 otherwise.
 
@@ -45,17 +48,27 @@ otherwise.
 | power (typical only) | at most 1.2 mW | 0.973 mW | extracted pair | met |
 | buffer_stability | at least 50 deg | 61.3 deg at fast_hot (70.3 typical, 78.1 slow_cold) | schematic | met |
 | bias_startup | at most 1.5 us | 1.05 us at slow_cold | schematic | met |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL | met |
+| sndr_dc | at least 46 dB | 46.42 dB at fast_hot (47.32 typical, 47.58 slow_cold), mismatch seed 1 | model | met |
+| sndr_nyquist | stretch, 46 dB | 46.55 dB at fast_hot (47.59 typical, 47.68 slow_cold) | model | printed |
+| model_agreement | at most 0.1 LSB | 0.066 LSB at slow_cold (0.018 typical, 0.016 fast_hot) | model against extracted pair | met |
+| logic_bench, logic_reset | 0 | 0 failures around the model, 0 unknown outputs | RTL and model | met |
 | logic_routed, logic_slack | 0, at least 0 ns | 0 violations, 0.12 ns | routed controller | met |
 | pair_level (drawn pair alone) | at most 0.5 LSB | 0.201 LSB at fast_hot (0.182 typical, 0.141 slow_cold) | extracted pair | met |
 | pair_cp_difference | stretch | 0.0009 % of Cu | extracted pair | printed |
 | core_area, pair_area | stretch | 34364 um2 (219.4 x 156.6 um) | layout | printed |
-| sndr_dc, sndr_nyquist, model_agreement | 46 dB, 46 dB, 0.1 LSB | not built | model | open |
 
-The convert bench also prints the worst error of the held input VS against VIN: 0.106, 0.109
-and 0.122 LSB at typical, slow_cold and fast_hot, so VS error plus threshold error stays
+The SNDR rows run one draw of the offsets (mismatch seed 1). Over 200 draws of the model
+(`make model-mismatch`, outside CI, on the parameters of the same run), 41 % reach 46 dB near DC at
+fast_hot and 72.5 % at typical and at slow_cold; this is open in `signoff/pending`, and the
+datasheet has the spread.
+
+The convert bench also prints the worst error of the held input VS against VIN: 0.107, 0.109
+and 0.117 LSB at typical, slow_cold and fast_hot, so VS error plus threshold error stays
 under 0.43 LSB at every corner. The drawn pair passes both DRC decks (KLayout and Magic's full
-rules) and LVS, and its planted fault, a unit capacitor drawn 2 % small, is caught by LVS.
+rules) and LVS, and its planted fault, a unit capacitor drawn 2 % small, is caught by LVS. The
+three planted faults of signoff/basq.toml are caught: the sleep synchronizer without its
+asynchronous set (logic_bench), the buffer's Miller capacitor at a tenth (buffer_stability), and
+one unit of a quarter's three-unit node wired to its one-unit node (sndr_dc).
 
 ![The drawn reference pair](doc/plots/basq_refpair.png)
 
@@ -68,12 +81,10 @@ Every open item, with its best figure, is in `signoff/pending`. The crossings of
 are in doc/crossings.md. The switch controls of one frame, from a typical `convert` run
 (schematic), are plotted in `doc/plots/frame_controls.png`.
 
-Bench times in that CI run (one ngspice thread a run, 8 cores, runs side by side): convert
-about 8 minutes a corner, ramp 13 minutes, refgen_mc 5.3 to 6.8 minutes a sample, power 15
-minutes, sleep 4 to 8 minutes and wake 5 to 5.5 minutes a corner, the pair bench under half a
-minute, buffer_loop, bias_start and the controller benches a few seconds. The sign-off of
-signoff/basq.toml took 2058 s, that of signoff/basq_refpair.toml under a minute, and the whole
-of `.ci/run` 2114 s.
+Times in that CI run (one ngspice thread a run, 8 cores, runs side by side, with the model records
+of `make model-mismatch` and `make model-spectrum` running beside it): the spec rows of
+signoff/basq.toml took 2616 s and its planted faults 418 s, signoff/basq_refpair.toml under a
+minute, the tests 23 s, and the whole of `.ci/run` 3102 s.
 
 ## Ports
 
