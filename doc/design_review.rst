@@ -96,7 +96,7 @@ from runs of the converter.
        low-Vt, since the standard-Vt switches failed to pass IBIAS at slow_cold
        (doc/notes/comp-offset-fast-hot.md). The model bench now draws 0.51, 0.56 and 0.60 mV rms
        (CI run of e667bec), and ``comp_offset`` gives 0.46 to 0.49 mV rms at
-       typical over 20 samples. Still open against 0.3 mV: sndr_dc is met at every corner with the
+       typical over 20 samples (``signoff sim`` on the netlist of 69f64aa). Still open against 0.3 mV: sndr_dc is met at every corner with the
        bench's draw (46.42 dB at fast_hot), but over 200 draws of the model only 41 % reach 46 dB
        at fast_hot and 72.5 % at typical (``make model-mismatch``, doc/datasheet.md).
    * - R10

@@ -81,8 +81,8 @@ Every open item, with its best figure, is in `signoff/pending`. The crossings of
 are in doc/crossings.md. The switch controls of one frame, from a typical `convert` run
 (schematic), are plotted in `doc/plots/frame_controls.png`.
 
-Times in that CI run (one ngspice thread a run, 8 cores, runs side by side, with the model records
-of `make model-mismatch` and `make model-spectrum` running beside it): the spec rows of
+Times in that CI run (one ngspice thread a run, 8 cores, runs side by side, with a run of `make model-mismatch`
+and two design benches beside it): the spec rows of
 signoff/basq.toml took 2616 s and its planted faults 418 s, signoff/basq_refpair.toml under a
 minute, the tests 23 s, and the whole of `.ci/run` 3102 s.
 
