@@ -353,4 +353,10 @@ from runs of the converter.
      - serious
      - The layout fault is a Cu unit drawn 2 % small, which LVS refuses.
      - The fault of ``signoff/basq_refpair.toml`` (tests/faults/refpair_cu_small.patch). Done.
+   * - R42
+     - The datasheet said that nothing toggles in sleep with CLK running, and gave sleep and
+       sampler-stress figures without their conditions.
+     - minor
+     - The clock gate and synchronizer toggle, and each figure states its conditions.
+     - Datasheet, README and pending. Done.
 

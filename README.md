@@ -44,7 +44,7 @@ otherwise.
 | conversion_ramp (16 frames) | at most 1 LSB | 1 LSB, typical only | extracted pair | met |
 | wake_code | at most 1 LSB | 0 LSB at all three corners | extracted pair | met |
 | wake_time | at most 5 us | 4.05 us | extracted pair | met |
-| sleep_current | at most 5 uA | 4.15 uA at fast_hot, of which 2.81 uA analog and 1.34 uA controller (1.10 typical, 0.86 slow_cold) | extracted pair | met |
+| sleep_current (CLK running at 32 MHz, controller on the kit's cell netlists) | at most 5 uA | 4.15 uA at fast_hot, of which 2.81 uA analog and 1.34 uA controller (1.10 typical, 0.86 slow_cold) | extracted pair | met |
 | power (typical only) | at most 1.2 mW | 0.973 mW | extracted pair | met |
 | buffer_stability | at least 50 deg | 61.3 deg at fast_hot (70.3 typical, 78.1 slow_cold) | schematic | met |
 | bias_startup | at most 1.5 us | 1.05 us at slow_cold | schematic | met |

@@ -88,7 +88,8 @@ wrong decision in an early cycle is not corrected later.
 
 PD acts without the clock. It opens every switch, turns the sampler off and stops the bias
 generator, and with it every buffer and preamplifier. A clock gate stops every register except
-a two-stage synchronizer on PD, so nothing toggles in sleep even with CLK running. When PD falls
+a two-stage synchronizer on PD. With CLK running, the clock gate and the synchronizer still
+toggle, and they draw the controller's share of the sleep current. When PD falls
 the bias restarts, and the controller holds the sample phase for 64 CLK cycles so that every
 node is written and every buffer and comparator stores its offset. READY then rises, and the
 first DVALID follows one frame later, about 4 us after the release. The first code is a valid
@@ -128,9 +129,9 @@ that gave each; a row with only a typical value runs at typical alone. The sourc
 | difference of the pair's node parasitics | pair_cp_difference | 0.0009 % of Cu, all | 0.0009 % of Cu | 0.0009 % of Cu, all | stretch | extraction of the drawn pair (pair_cp) |
 | first code after PD is released, error | wake_code | 0 LSB, all | 0 LSB | 0 LSB, all | at most 1 LSB | extracted pair (wake) |
 | PD release to the first DVALID | wake_time | 4.05 us, all | 4.05 us | 4.05 us, all | at most 5 us | extracted pair (wake) |
-| supply current in power-down | sleep_current | 0.86 uA (slow_cold) | 1.10 uA | 4.15 uA (fast_hot) | at most 5 uA | extracted pair (sleep) |
-| of which the analog part | printed | 0.001 uA (slow_cold) | 0.019 uA | 2.813 uA (fast_hot) | none | extracted pair (sleep) |
-| of which the controller | printed | 0.86 uA (slow_cold) | 1.08 uA | 1.34 uA (fast_hot) | none | extracted pair (sleep) |
+| supply current in power-down, CLK running at 32 MHz, controller on the kit's cell netlists | sleep_current | 0.86 uA (slow_cold) | 1.10 uA | 4.15 uA (fast_hot) | at most 5 uA | extracted pair (sleep) |
+| of which the analog part, same conditions | printed | 0.001 uA (slow_cold) | 0.019 uA | 2.813 uA (fast_hot) | none | extracted pair (sleep) |
+| of which the controller, same conditions | printed | 0.86 uA (slow_cold) | 1.08 uA | 1.34 uA (fast_hot) | none | extracted pair (sleep) |
 | power at 500 kS/s, supply and references | power |  | 0.973 mW |  | at most 1.2 mW | extracted pair (power) |
 | of which the analog part | printed |  | 0.912 mW |  | none | extracted pair (power) |
 | of which the controller | printed |  | 0.061 mW |  | none | extracted pair (power) |
