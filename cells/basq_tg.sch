@@ -5,29 +5,28 @@ V {}
 S {}
 E {}
 T {basq_tg: write and share switch} -700 -440 0 0 0.4 0.4 {}
-T {One finger per main device, so the A and B sides carry equal junctions.
+T {Each main device is two fingers of its dummies' unit, W=0.42, so a dummy holds exactly half
+its channel in the same model bin. B, the node, takes the two outer stripes.
 Opened through basq_drv: its fast edges split the channel charge about half and half,
-and the half-size dummies on both sides take it back.} -700 -400 0 0 0.25 0.25 {}
-T {M5: half dummy, trimmed to W=0.51
-because it sits in another width
-bin than M2 (tg_charge bench)} -700 70 0 0 0.2 0.2 {}
-T {M3: half dummy} -440 70 0 0 0.2 0.2 {}
-T {M2: L=0.5 holds the off current near 52 pA
-at ff, 85 C, 1.62 V (hold droop)} -150 130 0 0 0.2 0.2 {}
-T {M1: W=0.84 balances the PMOS charge at 1.10 V} -150 190 0 0 0.2 0.2 {}
-T {M4: half dummy} 260 -170 0 0 0.2 0.2 {}
-T {M6: half dummy, trimmed to W=0.51} 460 -170 0 0 0.2 0.2 {}
+and the dummies on both sides take it back.} -700 -400 0 0 0.25 0.25 {}
+T {M5: one unit} -700 70 0 0 0.2 0.2 {}
+T {M3: one unit} -440 70 0 0 0.2 0.2 {}
+T {M2: two units; L=0.5 keeps the off current
+low at ff, 85 C, 1.62 V (hold droop)} -150 130 0 0 0.2 0.2 {}
+T {M1: two units} -150 190 0 0 0.2 0.2 {}
+T {M4: one unit} 260 -170 0 0 0.2 0.2 {}
+T {M6: one unit} 460 -170 0 0 0.2 0.2 {}
 C {iopin.sym} -700 -100 0 1 {name=p1 lab=A}
 C {iopin.sym} 700 100 0 0 {name=p2 lab=B}
 C {ipin.sym} -700 -220 0 0 {name=p3 lab=EN}
 C {ipin.sym} -700 160 0 0 {name=p4 lab=ENB}
 C {iopin.sym} -700 -300 0 1 {name=p5 lab=VDD}
 C {iopin.sym} -700 260 0 1 {name=p6 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 0 0 1 {name=M1 L=0.35 W=0.84 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 0 0 1 {name=M1 L=0.35 W=0.84 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -120 0 2 1 {name=M2 L=0.5 W=1.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -120 0 2 1 {name=M2 L=0.5 W=0.84 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -39,11 +38,11 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 0 0 0 {name=M4 L=0.35 W=0.42 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -560 0 2 1 {name=M5 L=0.5 W=0.51 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -560 0 2 1 {name=M5 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 0 2 1 {name=M6 L=0.5 W=0.51 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 0 2 1 {name=M6 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

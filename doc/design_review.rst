@@ -63,11 +63,12 @@ from runs of the converter.
        1.10 V, 0.03 mV per event as the target. The planned slow turn-off made it worse
        (up to 0.25 mV), because the node-side dummies form their channel after the switch
        is open, so the writes use the fast driver.
-     - The basq_tg charge bench: at most 0.108 mV per event over 0.85 to 1.35 V and the
-       three corners, alone on a stiff bus. Open, against 0.03 mV. In the converter every
+     - The basq_tg charge bench: at most 0.025, 0.094 and 0.182 mV per event over 0.85 to
+       1.35 V at typical, slow_cold and fast_hot, alone on a stiff bus, since its main devices
+       are two fingers of the dummies' unit. Open, against 0.03 mV. In the converter every
        write opening left 0.40 to 0.52 mV (a typical convert run with the nodes printed),
        because six to eight switches open on one bus at once; see R26. In the drawn pair the
-       writes and share openings together leave at most 0.14 to 0.20 LSB on a level
+       writes and share openings together leave at most 0.18 to 0.24 LSB on a level
        (``pair_level``, extracted, three corners).
    * - R7
      - Sleep at fast_hot with CLK running. About 60 clocked flops draw about 50 uA, which
@@ -135,9 +136,9 @@ from runs of the converter.
      - Fast and hot at low supply. An off PMOS sits only 0.27 V above a node at 1.35 V.
      - minor
      - Hold droop is run at this crossing, and the PMOS is lengthened if it misses.
-     - The basq_tg hold bench: 0.010 mV in 2 us at fast_hot, 0.461 mV at ff, 85 C and
-       1.62 V, and ``convert`` at that crossing gives 0.875 LSB of threshold error. Three other
-       switches were tried and none is better on every count (doc/crossings.md). Open.
+     - The basq_tg hold bench: 0.011 mV in 2 us at fast_hot, 0.179 mV at ff, 85 C and
+       1.62 V, and ``convert`` at that crossing gives 0.586 LSB of threshold error (schematic
+       pair). The other switches tried are in doc/crossings.md. Open.
    * - R15
      - Slow_cold, nodes at 0.85 to 1.0 V. A source switch sized like a write switch gives
        about 20 ns into the bus.
@@ -359,4 +360,10 @@ from runs of the converter.
      - minor
      - The clock gate and synchronizer toggle, and each figure states its conditions.
      - Datasheet, README and pending. Done.
-
+   * - R43
+     - Slow transistors, 1.98 V, -40 C: the first share lifts its level, and code 130 reads
+       0.572 LSB of threshold error.
+     - minor
+     - Every node switch made of unit devices, main two and dummy one.
+     - ``threshold_error_ss_cold_high`` in signoff/basq.toml
+       (doc/notes/switch-units-cold-high.md).

@@ -42,6 +42,13 @@ proc v1 {x y} {
     pad via1 $x $y 0.26 0.26
 }
 
+# the same with both pads along x, on a contact beside a gate bar
+proc v1h {x y} {
+    pad m1 $x $y 0.36 0.26
+    pad m2 $x $y 0.36 0.26
+    pad via1 $x $y 0.26 0.26
+}
+
 proc v2 {x y} {
     pad m2 $x $y 0.28 0.38
     pad m3 $x $y 0.38 0.33
@@ -129,10 +136,16 @@ proc tracks {} {
     array unset track
 }
 
+# y where the source and drain stripes of a MOS end on the side away from its gate
+proc stripend {name} {
+    global dev
+    return [expr {$dev($name,y) + $dev($name,dir) * ($dev($name,off) - $dev($name,w) / 2.0)}]
+}
+
 # source or drain stripes (parity 0: even stripes, 1: odd) down to a track, first metal
 proc sd {name parity ytrack} {
     global dev
-    set yend [expr {$dev($name,y) + $dev($name,dir) * ($dev($name,off) - $dev($name,w) / 2.0)}]
+    set yend [stripend $name]
     for {set i $parity} {$i <= $dev($name,nf)} {incr i 2} {
         set x [stripx $name $i]
         wire m1 0.23 $x $yend $x $ytrack
@@ -185,13 +198,15 @@ proc draw_tg {} {
     load basq_tg
     set up [moswidth 0.5 1]
     set un [moswidth 0.35 1]
-    set wp [expr {3 * $up}]
-    mos m5 pfet_01v8_lvt 0.51 0.5 1 [expr {-$up}] 6.0 1
-    mos m2 pfet_01v8_lvt 1.0 0.5 1 0 6.0 1
-    mos m6 pfet_01v8_lvt 0.51 0.5 1 $up 6.0 1 -1
-    mos m3 nfet_01v8_lvt 0.42 0.35 1 [expr {-$un}] 0 -1
-    mos m1 nfet_01v8_lvt 0.84 0.35 1 0 0 -1
-    mos m4 nfet_01v8_lvt 0.42 0.35 1 $un 0 -1 -1
+    set wp [expr {2 * $up + [moswidth 0.5 2]}]
+    set xdp [expr {($up + [moswidth 0.5 2]) / 2.0}]
+    set xdn [expr {($un + [moswidth 0.35 2]) / 2.0}]
+    mos m5 pfet_01v8_lvt 0.42 0.5 1 [expr {-$xdp}] 6.0 1
+    mos m2 pfet_01v8_lvt 0.42 0.5 2 0 6.0 1
+    mos m6 pfet_01v8_lvt 0.42 0.5 1 $xdp 6.0 1 -1
+    mos m3 nfet_01v8_lvt 0.42 0.35 1 [expr {-$xdn}] 0 -1
+    mos m1 nfet_01v8_lvt 0.42 0.35 2 0 0 -1
+    mos m4 nfet_01v8_lvt 0.42 0.35 1 $xdn 0 -1 -1
 
     # channel
     set yvdd 4.1
@@ -199,31 +214,39 @@ proc draw_tg {} {
     set yvss 2.9
     set yb 2.3
     set yvdd2 1.7
-    foreach {d s t} [list m5 $ya $ya m6 $yb $yb m3 $ya $ya m4 $yb $yb] {
-        sd $d 0 $s
-        sd $d 1 $t
+    # dummies: the PMOS stripes land on their track, and the NMOS stripes, on another pitch,
+    # join them on a first-metal bar along it
+    foreach {d t p} [list m3 $ya m5 m4 $yb m6] {
+        sd $p 0 $t
+        sd $p 1 $t
+        set xs {}
+        foreach k {0 1} {
+            lappend xs [stripx $d $k] [stripx $p $k]
+            wire m1 0.23 [stripx $d $k] [stripend $d] [stripx $d $k] $t
+        }
+        wire m1 0.36 [tcl::mathfunc::min {*}$xs] $t [tcl::mathfunc::max {*}$xs] $t
     }
 
-    # A of each main device ends at once on a second-metal jog to the nearer stripe of its
-    # own dummy, so that A does not run beside B into the channel. B keeps its straight
-    # stripes: jogged, it would see 0.05 fF more from EN than from ENB.
+    # A, the middle stripe of each main device, leaves its contact at once on a second-metal
+    # jog over the device to the contact of its own dummy, so that A has no first metal beside
+    # B. B, the two outer stripes, keeps its straight stripes: jogged, it would see 0.05 fF more
+    # from EN than from ENB.
     global dev
-    foreach {d dummy yj} {m1 m3 0.8 m2 m5 5.1} {
-        set yend [expr {$dev($d,y) + $dev($d,dir) * ($dev($d,off) - $dev($d,w) / 2.0)}]
-        set x [stripx $d 0]
+    foreach {d dummy} {m1 m3 m2 m5} {
+        set x [stripx $d 1]
         set to [stripx $dummy 1]
-        wire m1 0.23 $x $yend $x $yj
-        v1 $x $yj
-        wire m2 0.26 $x $yj $to $yj
-        v1 $to $yj
-        sd $d 1 $yb
+        set y [expr {$dev($d,y) - $dev($d,dir) * 0.1}]
+        v1h $x $y
+        wire m2 0.26 $x $y $to $y
+        v1h $to $y
+        sd $d 0 $yb
     }
     foreach d {m5 m2 m6} { body $d $yvdd }
     foreach d {m3 m1} { body $d $yvss }
 
     # the turned NMOS dummy's ring metal lies under the PMOS dummy's B stripes: jog out
     set x [expr {[stripx m4 0] + 0.57}]
-    set xj [expr {$x + 0.45}]
+    set xj [expr {$x + 0.35}]
     set yj [expr {$yvdd2 - 0.2}]
     wire m1 0.23 $x $dev(m4,ring) $x $yj
     wire m1 0.23 $x $yj $xj $yj
@@ -231,12 +254,12 @@ proc draw_tg {} {
     v1 $xj $yvss
     hit $yvss $xj
 
-    # gates: EN on the inner track of both rows and ENB on the inner riser, which leaves
+    # gates: ENB on the inner track of both rows and VDD on the inner riser, which leaves
     # B 0.013 fF more from ENB than from EN (extracted, switch alone)
-    set yen 7.8
-    set yenb 8.4
-    set yenbn -2.3
-    set yenn -1.7
+    set yen 8.4
+    set yenb 7.8
+    set yenbn -1.7
+    set yenn -2.3
     gate m5 $yen
     gate m2 $yenb
     gate m6 $yen
@@ -244,13 +267,14 @@ proc draw_tg {} {
     gate m3 $yenbn
     gate m4 $yenbn
 
-    # risers, mirrored: ENB, EN, VDD from the inside out
-    set xi [expr {$wp / 2.0 + 0.6}]
+    # risers, mirrored: VDD, ENB, EN from the inside out; both supply tracks reach the outer one
+    set xi [expr {$wp / 2.0 + 0.25}]
     foreach side {-1 1} {
-        riser [expr {$side * $xi}] [list $yenb $yenbn]
-        riser [expr {$side * ($xi + 0.6)}] [list $yen $yenn]
-        riser [expr {$side * ($xi + 1.2)}] [list $yvdd $yvdd2]
+        riser [expr {$side * $xi}] [list $yvdd $yvdd2]
+        riser [expr {$side * ($xi + 0.6)}] [list $yenb $yenbn]
+        riser [expr {$side * ($xi + 1.2)}] [list $yen $yenn]
         hit $yvss [expr {$side * ($xi + 1.2)}]
+        hit $yvdd [expr {$side * ($xi + 1.2)}]
     }
     set xp [expr {$xi + 1.7}]
     hit $ya [expr {-$xp}]
@@ -315,16 +339,20 @@ proc draw_tg_src {} {
     save basq_tg_src
 }
 
-# Share switch halves basq_tgn (NMOS main and dummies) and basq_tgp (PMOS), the devices of
-# basq_tg unchanged. Each half is mirror symmetric, A and B on one split track, and both halves
-# have the same outline. The gate track nearer the devices (inner) couples more into A and B,
-# so that EN is inner in one half and ENB in the other.
-proc draw_share_half {cell model w wd l main dummy body inner} {
+# Share switch halves basq_tgn (NMOS) and basq_tgp (PMOS) of basq_tg_share: one unit dummy on
+# each side and two unit main devices, the second turned over above the gate tracks. Each half is
+# mirror symmetric, A and B on one split track, and both halves have the same outline. The gate
+# track nearer the first row (inner) couples more into A and B, so that EN is inner in one half
+# and ENB in the other.
+proc draw_share_half {cell model l main dummy body inner} {
     load $cell
+    set w 0.42
     set u [moswidth $l 1]
-    mos da $model $wd $l 1 [expr {-$u}] 0 1
-    mos m $model $w $l 1 0 0 1 1 0 {viasrc +1 viadrn +1}
-    mos db $model $wd $l 1 $u 0 1 -1
+    set y2 3.3
+    mos da $model $w $l 1 [expr {-$u}] 0 1
+    mos ma $model $w $l 1 0 0 1 1 0 {viasrc +1 viadrn +1}
+    mos db $model $w $l 1 $u 0 1 -1
+    mos mb $model $w $l 1 0 $y2 -1 1 0 {viasrc +1 viadrn +1}
     set yb -1.9
     set yab -2.5
     set yen [expr {$inner eq "EN" ? 1.8 : 2.4}]
@@ -334,21 +362,36 @@ proc draw_share_half {cell model w wd l main dummy body inner} {
         sd $d 1 $yab
     }
 
-    # The main device keeps first metal only on one contact at the bottom end of each stripe,
-    # and a first-metal jog leaves it at once for the nearer stripe of each dummy. A and B are
-    # the two nodes of a block, and first metal on the full stripes put 0.16 to 0.18 fF between
-    # them in each half, enough to move a held node when the other one is written.
+    # The main devices keep first metal only on one contact at the far end of each stripe, and a
+    # first-metal jog leaves it at once, outwards: the first row to the nearer stripe of each
+    # dummy, the second to a riser beside the row. A and B are the two nodes of a block, and
+    # first metal on the full stripes put 0.16 to 0.18 fF between them in each half, enough to
+    # move a held node when the other one is written.
     global dev
-    set yj [expr {$dev(m,off) - $w / 2.0 + 0.23}]
-    foreach i {0 1} to [list [stripx da 1] [stripx db 1]] {
-        set x [stripx m $i]
-        wire m1 0.23 $x $yj $to $yj
+    set yj [expr {$dev(ma,off) - $w / 2.0 + 0.23}]
+    foreach i {0 1} to [list [stripx da 1] [stripx db 1]] xr {-3.9 3.9} {
+        wire m1 0.23 [stripx ma $i] $yj $to $yj
+        wire m1 0.23 [stripx mb $i] [expr {$y2 - $yj}] $xr [expr {$y2 - $yj}]
+        wire m1 0.23 $xr [expr {$y2 - $yj}] $xr $yab
+        v1 $xr $yab
     }
     body da $yb
     body db $yb
+
+    # a body line on the axis keeps the inner stripes of the two dummies apart
+    wire m1 0.23 0 -0.55 0 [expr {$yab + 0.05}]
+    v1 0 $yb
+
+    # the second row's well joins the first, whose rings tap it
+    if {$body eq "VDD"} {
+        rect nwell [expr {-$u / 2.0}] 1.0 [expr {$u / 2.0}] [expr {$y2 - 1.0}]
+    }
+
+    # gates: both main units on the outer track, the dummies on the inner one
     set y($main) [expr {$main eq "EN" ? $yen : $yenb}]
     set y($dummy) [expr {$dummy eq "EN" ? $yen : $yenb}]
-    gate m $y($main)
+    gate ma $y($main)
+    gate mb $y($main)
     gate da $y($dummy)
     gate db $y($dummy)
     foreach yt [list $yen $yenb $yb] {
@@ -671,7 +714,7 @@ proc draw_quarter {} {
     v1 $x0 $yla
     wire m1 0.23 $x0 $yla $xlink $yla
     v1 $xlink $yla
-    set xd [expr {$xs - 6.1}]
+    set xd [expr {$xs - 6.4}]
     wire m1 0.23 [expr {$x0 - 0.1}] [expr {$yla - 0.5}] $xw0 [expr {$yla - 0.5}]
     wire m1 0.23 [expr {$x0 - 0.1}] [expr {$yla + 0.5}] [expr {$xd - 0.5}] [expr {$yla + 0.5}]
     wire m1 0.23 [expr {$xd + 0.5}] [expr {$yla + 0.5}] $xw0 [expr {$yla + 0.5}]
@@ -688,17 +731,19 @@ proc draw_quarter {} {
     v2 $xm $yla
 
     # write switch: B to the node, A to the bus. B drops on first metal beside the switch,
-    # between VSS lines and under the plate, clear of the switch's gate tracks.
-    set xb [expr {$xs - 5.89}]
+    # between VSS lines and under the plate, clear of the switch's gate tracks. The VSS line on
+    # the switch's side rises to its VSS supply line, between B and the switch's EN riser.
+    set xb [expr {$xs - 5.935}]
     wire m2 0.26 $xb [expr {$ywr + 2.3}] $xd [expr {$ywr + 2.3}]
     v1 $xd [expr {$ywr + 2.3}]
     wire m1 0.23 $xd [expr {$ywr + 2.3}] $xd $yla
     wire m1 0.23 [expr {$xd - 0.5}] [expr {$yla + 0.5}] [expr {$xd - 0.5}] [expr {$ywr + 1.9}]
-    wire m1 0.23 [expr {$xd + 0.5}] [expr {$yla + 0.5}] [expr {$xd + 0.5}] [expr {$ywr + 1.2}]
+    wire m1 0.23 [expr {$xd + 0.45}] [expr {$yla + 0.5}] [expr {$xd + 0.45}] [expr {$ywr + 2.9}]
+    v1 [expr {$xd + 0.45}] [expr {$ywr + 2.9}]
     rect m2 [expr {$xd - 0.75}] [expr {$yla + 0.5}] [expr {$xd + 0.45}] [expr {$ywr + 1.4}]
     v1 [expr {$xd - 0.5}] [expr {$yla + 2.0}]
-    v1 [expr {$xd + 0.5}] [expr {$yla + 2.0}]
-    set xa [expr {$xs + 5.89}]
+    v1 [expr {$xd + 0.45}] [expr {$yla + 2.0}]
+    set xa [expr {$xs + 5.935}]
     v2 $xa [expr {$ywr + 3.5}]
     wire m3 0.3 $xa [expr {$ywr + 3.5}] $xbus [expr {$ywr + 3.5}]
 
@@ -806,6 +851,23 @@ proc bothvia {kind x y} {
     $kind [expr {-$x}] [expr {-$y}]
 }
 
+# Third-metal line from a gate at (x y0) to y1 with a hop on fourth metal d from the gate, so that
+# the long line is not joined to the gate until fourth metal is etched (antenna ratio)
+# the via's third-metal pad is turned along the line, clear of lines 0.8 um away
+proc hopline {x y0 y1 d} {
+    set s [expr {$y1 > $y0 ? 1 : -1}]
+    set ya [expr {$y0 + $s * $d}]
+    set yb [expr {$ya + $s * 1.5}]
+    wire m3 0.3 $x $y0 $x $ya
+    wire m4 0.4 $x $ya $x $yb
+    wire m3 0.3 $x $yb $x $y1
+    foreach y [list $ya $yb] {
+        pad m3 $x $y 0.32 0.42
+        pad m4 $x $y 0.4 0.4
+        pad via3 $x $y 0.32 0.32
+    }
+}
+
 # Channel beside the array, on the left and at its image on the right. la and ra run down it on
 # first metal between VSS lines (ra outside, la inside), under a second-metal VSS plate, and
 # leave it on first metal at y = 25 and -25 (la) and 37.5 and -37.5 (ra) to their share-switch
@@ -894,6 +956,8 @@ proc draw_top {} {
         v2 [expr {-$x}] -$ybvdd
         set gate($sw) [list [expr {$x - 2.5}] [expr {$y + 2.4}] [expr {$x + 2.5}] [expr {$y + 1.8}]]
         set image($sw) [list [expr {-$y - 1.8}] [expr {-$y - 2.4}]]
+        set yhop([expr {$sw eq "HL" ? "L" : "R"}]) [expr {$y + 6.0}]
+        set yinner([expr {$sw eq "HL" ? "L" : "R"}]) [expr {$y + 1.8}]
     }
     draw_channel
 
@@ -924,12 +988,20 @@ proc draw_top {} {
         set yt [expr {$ybvdd + ($block eq "L" ? 1.6 : 5.2) + 0.6 * $k}]
         set far [expr {$s * (7.7 - $tx + 0.8 * $k)}]
         set yb [expr {-$ya}]
+        set hop 1.0
+        set hopb 1.0
         if {$n in {SH SHB}} {
             set yb $yimg($n,$block)
             v2 $xa $ya
             v2 [expr {-$xa}] $yb
+            # both gate lines of a share switch start on third metal over the inner track, so
+            # that A and B see equal lengths of each, and hop at one height beyond the second row
+            wire m3 0.3 $xa $ya $xa $yinner($block)
+            wire m3 0.3 [expr {-$xa}] $yb [expr {-$xa}] [expr {-$yinner($block)}]
+            set hop [expr {$yhop($block) - $ya}]
+            set hopb [expr {$yb + $yhop($block)}]
         }
-        wire m3 0.3 $xa $ya $xa $yt
+        hopline $xa $ya $yt $hop
         v2 $xa $yt
         wire m2 0.26 $xa $yt $far $yt
         v2 $far $yt
@@ -937,12 +1009,12 @@ proc draw_top {} {
         v2 $far -$yt
         wire m2 0.26 $far -$yt [expr {-$xa}] -$yt
         v2 [expr {-$xa}] -$yt
-        wire m3 0.3 [expr {-$xa}] -$yt [expr {-$xa}] $yb
+        hopline [expr {-$xa}] $yb -$yt $hopb
         set line($n,$block) [list $far $yt]
     }
 
     # ports, in the order of the schematic
-    set wr [list $xs [expr {$ywr - 1.7}] $xs [expr {$ywr + 8.4}]]
+    set wr [list $xs [expr {$ywr - 2.3}] $xs [expr {$ywr + 7.8}]]
     set src [list $xs [expr {$ysrc - 2.3}] $xs [expr {$ysrc + 10.0}]]
     set out [list [expr {$xs - 6.0}] [expr {$ysrc + 3.5}]]
     set quarters {LA 1 1 LB -1 -1 RA 1 -1 RB -1 1}
@@ -978,8 +1050,8 @@ proc draw_top {} {
 
 draw_tg
 draw_tg_src
-draw_share_half basq_tgn nfet_01v8_lvt 0.84 0.42 0.35 EN ENB VSS ENB
-draw_share_half basq_tgp pfet_01v8_lvt 1.0 0.51 0.5 ENB EN VDD EN
+draw_share_half basq_tgn nfet_01v8_lvt 0.35 EN ENB VSS ENB
+draw_share_half basq_tgp pfet_01v8_lvt 0.5 ENB EN VDD EN
 draw_buf
 # buffer as close to the switch supplies as its control stubs allow, 1.3 um off the axis;
 # the node runs on the level of its input track, the switches above it

@@ -30,8 +30,8 @@ XSS OUT_SMALL BUS_SMALL src_small_d src_small_b VDD VSS basq_tg_src
 * share, with a dummy unit on the 3-Cu node
 * The dummy switches with the share, so the big node takes three times the small node's
 * junction load and channel charge.
-XSH big small share_d share_b VDD VSS basq_tg
-XSHD big big share_d share_b VDD VSS basq_tg
+XSH big small share_d share_b VDD VSS basq_tg_share
+XSHD big big share_d share_b VDD VSS basq_tg_share
 
 * control drivers, one for each write unit so the edges match
 XDWG1 WR_BIG wr_big1 wr_big1_b VDD VSS basq_drv

@@ -23,7 +23,7 @@ XWLA BUS_T la WR_LA WR_LA_B VDD VSS basq_tg
 XWLB BUS_B lb WR_LB WR_LB_B VDD VSS basq_tg
 XSLA OUT_LA BUS_T SRC_LA SRC_LA_B VDD VSS basq_tg_src
 XSLB OUT_LB BUS_B SRC_LB SRC_LB_B VDD VSS basq_tg_src
-XHL la lb SH_L SH_L_B VDD VSS basq_tg
+XHL la lb SH_L SH_L_B VDD VSS basq_tg_share
 
 * RIGHT: charge-sharing nodes
 XCRA ra VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
@@ -38,5 +38,5 @@ XWRA BUS_T ra WR_RA WR_RA_B VDD VSS basq_tg
 XWRB BUS_B rb WR_RB WR_RB_B VDD VSS basq_tg
 XSRA OUT_RA BUS_T SRC_RA SRC_RA_B VDD VSS basq_tg_src
 XSRB OUT_RB BUS_B SRC_RB SRC_RB_B VDD VSS basq_tg_src
-XHR ra rb SH_R SH_R_B VDD VSS basq_tg
+XHR ra rb SH_R SH_R_B VDD VSS basq_tg_share
 .ends basq_refpair

@@ -1,12 +1,12 @@
 # Drawn reference pair
 
-basq_refpair is drawn by one Magic script, layout/basq_refpair.tcl, with the kit's device generators. `make layout` runs it in build/layout and writes basq_refpair.mag, its subcells and basq_refpair.gds. The script draws these cells:
+basq_refpair is drawn by one Magic script, layout/basq_refpair.tcl, with the kit's device generators. `make layout` runs it in build/layout and writes basq_refpair.mag, its subcells and basq_refpair.gds, then runs Magic's antenna check (tools/antenna.tcl) and fails on any violation. The script draws these cells:
 
 | cell | content |
 |---|---|
 | basq_tg | write switch, A to the bus on the left, B to the node on the right |
 | basq_tg_src | source switch (A from the buffer output, B to the bus) |
-| basq_tgn, basq_tgp | NMOS and PMOS halves of a share switch, with the devices of basq_tg unchanged |
+| basq_tgn, basq_tgp | NMOS and PMOS halves of a share switch basq_tg_share |
 | basq_buf | split buffer |
 | basq_refquad | one node's buffer, write and source switch and wiring, drawn for la |
 | basq_refpair | the MIM array, four quarters, the node channels, the share switches, block lines and ports |
@@ -32,8 +32,8 @@ From the buffer input the node runs to the channel on first metal between two VS
 The nodes of a block are images through the array centre. lb's quarter is la's turned by 180 degrees, and the channel and its exits on the right are images of those on the left, so lb sees la's wires point by point. The array and the share switches keep that symmetry.
 
 - MIM array: 4 x 4 units of 10 x 10 um. The 2 x 2 core holds la and lb on one diagonal and ra and rb on the other, so both pairs have one centroid. The twelve dummies have their top plate tied to their own bottom-plate contact. The bottom plates form one VSS sheet. Units right of the axis are turned by 180 degrees, so the array is its own image. The VSS line between the core rows is drawn on both sides of the axis as images.
-- Share switch: one switch cannot sit at the image point of both diagonals. Each share switch is therefore drawn as an NMOS half above the array and a PMOS half, turned, at its image below. la runs to A of the NMOS half and to B of the PMOS half, lb to the other two pins along the image wires. Both halves are mirror symmetric, so la and lb see the same devices, the same sides and the same wires. The main device has first metal only on one contact at the bottom end of each stripe, and a first-metal jog leaves it at once for the nearer dummy stripe, so that A and B face each other on little first metal (see the note on the held node moved by the other node of its block). The gate track nearer the devices couples more into A and B, so it is ENB in the NMOS half and EN in the PMOS half, and the two halves together give each node SH and SH_B within 0.008 fF of each other. Both keep the device sizes of basq_tg (NMOS 0.84 um with two 0.42 um dummies, PMOS 1 um with two 0.51 um dummies), whose dummy widths are tuned per model bin (see the note on transmission gate charge per turn-off).
-- Write switch: B, the node, keeps its straight stripes and sits between a VSS and a VDD track. The dummies on its side are turned, so that their guard-ring metal mirrors that of A's side. EN lies on the inner gate track of both rows and ENB on the inner riser. B then sees EN and ENB within 0.013 fF of each other in the switch alone and within 0.007 fF in the pair. A's main stripes end on second-metal jogs to its own dummies, which moves A away from B.
+- Share switch: one switch cannot sit at the image point of both diagonals. Each share switch is therefore drawn as an NMOS half above the array and a PMOS half, turned, at its image below. la runs to A of the NMOS half and to B of the PMOS half, lb to the other two pins along the image wires. Both halves are mirror symmetric, so la and lb see the same devices, the same sides and the same wires. Each half holds a unit dummy on each side and the two unit main devices, the second turned over in a row above the gate tracks, so that the whole switch is two units of each type per main device and one per dummy (see the note on reference levels lifted with slow transistors at 1.98 V and -40 C). The main devices have first metal only on the contact at the far end of each stripe, and a first-metal jog leaves it at once, outwards: in the first row to the nearer dummy stripe, in the second to a riser beside the row. A body line on the axis stands between the inner stripes of the two dummies. A and B then face each other on little first metal (see the note on the held node moved by the other node of its block). The gate track nearer the first row couples more into A and B, so it is ENB in the NMOS half and EN in the PMOS half. Both gate lines of a switch start on third metal over the inner track and hop to fourth metal at one height beyond the second row, and the two halves together give each node SH and SH_B within 0.011 fF of each other.
+- Write switch: each main device is one device of two unit fingers, B (the node) on the two outer stripes and A (the bus) on the middle one. B keeps its straight stripes and sits between a VSS and a VDD track. The dummies on its side are turned, so that their guard-ring metal mirrors that of A's side, and the NMOS dummies' stripes, on another pitch, join the PMOS dummies' on a first-metal bar along their track. A leaves its middle contact at once on a second-metal jog over the device to its own dummy, so A has no first metal beside B. ENB lies on the inner gate track of both rows, and the risers are VDD, ENB and EN from the inside out. B then sees EN and ENB within 0.013 fF of each other in the switch alone. In the quarter the node's VSS line beside the switch rises to the switch's VSS supply line, between B's drop and the EN riser, and a node sees WR and WR_B within 0.009 fF in the pair.
 - Buffer: the main pair M1, M2 is four W = 5, L = 1 units in a row, M1 M2 M2 M1, the second half mirrored, in its own p-well in a deep n-well (the body is TAILM). The storage nodes AUXP and AUXN run side by side in every channel, between two quiet tracks and with the same length, so that the node, INN, OUT and AZ couple into both alike. In the gate channel of the bottom row the input track lies between INN and PD, two tracks from AZ_B and three from AZ. Every other device keeps the finger width of the schematic, so the extracted devices stay in the schematic's model bins.
 - The buffers of a and b are images of each other through the array centre (turned by 180 degrees).
 
@@ -43,20 +43,20 @@ The buffer has five device rows from the top: P1 (output PMOS MP7 as two 12-fing
 
 ## Results
 
-`signoff run signoff/basq_refpair.toml --only drc,lvs,pex` passes both DRC decks (KLayout and Magic's full rules), matches LVS and extracts the netlist. `signoff extract signoff/basq_refpair.toml basq_refpair` writes build/extracted/basq_refpair.spice. The capacitance of a node is the sum of every capacitor on it in that netlist (Magic, parasitics "c"). The MIM units themselves are devices and not in the sum. All figures below are from that extracted netlist.
+`signoff run signoff/basq_refpair.toml --only drc,lvs,pex` passes both DRC decks (KLayout and Magic's full rules), matches LVS and extracts the netlist. Magic's antenna check in `make layout` finds no violation: each block line and share gate line runs on third metal and hops to fourth metal near its gates, so that the long line joins the small gates only once fourth metal is etched. `signoff extract signoff/basq_refpair.toml basq_refpair` writes build/extracted/basq_refpair.spice. The capacitance of a node is the sum of every capacitor on it in that netlist (Magic, parasitics "c"). The MIM units themselves are devices and not in the sum. All figures below are from that extracted netlist.
 
 | figure | value |
 |---|---|
 | basq_refpair.area_um2 | 34364 um2 (219.4 x 156.6 um) |
-| la, lb | 82.024 fF, 82.025 fF |
-| ra, rb | 88.487 fF, 88.488 fF |
+| la, lb | 85.408 fF, 85.408 fF |
+| ra, rb | 91.856 fF, 91.856 fF |
 | coupling of a node to the other block's node and lines | none in the netlist |
 | AUXP, AUXN of each buffer: total, and to the node, INN and OUT | 57.76 and 57.68 fF, 1.54 and 1.44 fF |
 
-The nodes of a block differ by 0.001 fF, and neighbour by neighbour they agree to 0.004 fF (on the share gates). The shields add about 17 fF to la and lb and 22 fF to ra and rb, nearly all of it to VSS. The node also sees 1.77 fF of the static PD line, which now runs beside the input track in the buffer's bottom gate channel. The coupling of each node to every switched net, and the level of the pair on the extracted netlist, are in the note on charge-sharing nodes coupled to switched nets.
+The nodes of a block differ by 0.0004 fF, and neighbour by neighbour they agree to 0.004 fF (on the share gates). The shields add about 17 fF to la and lb and 22 fF to ra and rb, nearly all of it to VSS. The node also sees 1.77 fF of the static PD line, which now runs beside the input track in the buffer's bottom gate channel. The coupling of each node to every switched net, and the level of the pair on the extracted netlist, are in the note on charge-sharing nodes coupled to switched nets.
 
 ## Limits
 
 - The pair is large: the buffers are drawn for clean routing, with one track per net and channel, and the area row is a stretch row.
-- Each node keeps 0.28 fF to its bus and 0.175 fF to the other node of its block, both inside the switches and mostly between the source and drain stripes of their main devices. Shielding cannot reach them without other devices. The second one moves a held node by about 0.24 mV when the other node of its block is written with the largest step, which is most of what the extracted pair still adds to the converter's threshold error.
+- Each node keeps 0.31 fF to its bus and 0.163 fF to the other node of its block, both inside the switches and mostly between the source and drain stripes of their main devices. Shielding cannot reach them without other devices. The second one moves a held node by about 0.21 mV when the other node of its block is written with the largest step, which is most of what the extracted pair still adds to the converter's threshold error.
 - The source switches and the buses are not matched pairwise beyond the quarter symmetry. They reach the nodes only through the write switches.

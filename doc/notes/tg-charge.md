@@ -17,7 +17,9 @@ The first basq_tg (NMOS W=1 L=0.35, PMOS W=2 L=0.35, half-size dummies, opened t
 
 Two findings shaped the cell. A slow turn-off does not help with a 200 fF node: even with a pull-down four times weaker the switch stays in the regime where the channel charge splits between its two sides, so the node-side dummies, which form their channel only after the switch is open, overcompensate. With fast edges the split is close to half and half, and the half-size dummies cancel it at every level, which leaves an error almost flat over the span. The second finding is that a dummy in another width bin than its main device does not cancel in proportion. The PMOS dummy of 0.5 um sits in a different bin from the 1 um main device, so we trim its width on this bench instead of trusting the ratio. Two-finger main devices would put both in the same bin, but they give the A and B sides different junctions, and the share switches need both sides equal.
 
-The cell now is NMOS W=0.84 L=0.35, PMOS W=1 L=0.5, NMOS dummies W=0.42 and PMOS dummies W=0.51 on both sides, opened through basq_drv. The tg_charge bench gives at most 0.093 mV at typical, 0.103 mV at fast_hot and 0.108 mV at slow_cold (1.10 V). The same gate through basq_drv_slow gives up to 0.24 mV. The residue changes sign between corners, so trimming further moves one corner at the cost of another.
+The cell became NMOS W=0.84 L=0.35, PMOS W=1 L=0.5, NMOS dummies W=0.42 and PMOS dummies W=0.51 on both sides, opened through basq_drv. The tg_charge bench gave at most 0.093 mV at typical, 0.103 mV at fast_hot and 0.108 mV at slow_cold (1.10 V). The residue changed sign between corners, so trimming further moved one corner at the cost of another.
+
+Today each main device is two fingers of the dummies' unit (NMOS W=0.42 L=0.35, PMOS W=0.42 L=0.5), so a dummy is exactly half of it in the same bin (see the note on reference levels lifted with slow transistors at 1.98 V and -40 C). tg_charge gives at most 0.025 mV at typical, 0.094 mV at slow_cold and 0.182 mV at fast_hot, where it is -0.17 to -0.18 mV at every level. The same gate through basq_drv_slow gives up to 0.29 mV.
 
 For 0.03 mV per event with this switch the unit capacitor would have to be about 0.7 pF instead of 200 fF.
 
