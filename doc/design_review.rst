@@ -96,10 +96,10 @@ from runs of the converter.
        current. The cascodes are now standard-Vt and the auto-zero switches of the latch inputs
        low-Vt, since the standard-Vt switches failed to pass IBIAS at slow_cold
        (doc/notes/comp-offset-fast-hot.md). The model bench now draws 0.51, 0.56 and 0.60 mV rms
-       (CI run of e667bec), and ``comp_offset`` gives 0.46 to 0.49 mV rms at
+       (CI run of 919ca93), and ``comp_offset`` gives 0.46 to 0.49 mV rms at
        typical over 20 samples (``signoff sim`` on the netlist of 69f64aa). Still open against 0.3 mV: sndr_dc is met at every corner with the
-       bench's draw (46.42 dB at fast_hot), but over 200 draws of the model only 41 % reach 46 dB
-       at fast_hot and 72.5 % at typical (``make model-mismatch``, doc/datasheet.md).
+       bench's draw (46.36 dB at fast_hot), but over 200 draws of the model only 38.5 % reach 46 dB
+       at fast_hot and 72.0 % at typical (``make model-mismatch``, doc/datasheet.md).
    * - R10
      - Code 2, cycle 4. Offset storage in the feedback path leaves the inverting input on
        the storage capacitor, so the follower's gain is 1 + Cp/C_os (about 1 mV).
@@ -130,8 +130,8 @@ from runs of the converter.
      - minor
      - ``model_agree`` simulates basq_dac with the extracted pair on the sequences of codes 27,
        62, 108, 177, 193 and 198 itself, at reltol 1e-5 (doc/notes/model-agree-tolerance.md).
-     - ``model_agree`` at every corner: 0.018, 0.066 and 0.016 LSB at typical, slow_cold and
-       fast_hot against 0.1 LSB (CI run of e667bec). Done.
+     - ``model_agree`` at every corner: 0.016, 0.097, 0.016 and 0.066 LSB at typical,
+       slow_cold, fast_hot and ss_cold_high against 0.1 LSB (CI run of 919ca93). Done.
    * - R14
      - Fast and hot at low supply. An off PMOS sits only 0.27 V above a node at 1.35 V.
      - minor
@@ -287,9 +287,9 @@ from runs of the converter.
      - The comparator's reference input stays on VS until the sampling instant, with
        half-size dummies, so the three input pairs are sampled already switched. The input
        pair is W = 1 um. A dummy switch on VS cancels the sampler's pedestal.
-     - ``convert`` prints ``vs_err_lsb``: 0.106, 0.109 and 0.122 LSB at typical, slow_cold
-       and fast_hot, every held code converts to its own (CI run of commit 9eb1266, extracted pair,
-       doc/notes/sampler-pedestal.md, comp-autozero.md). Met.
+     - ``convert`` prints ``vs_err_lsb``: 0.107, 0.105, 0.117 and 0.109 LSB at typical,
+       slow_cold, fast_hot and ss_cold_high, every held code converts to its own (CI run of
+       commit 919ca93, extracted pair, doc/notes/sampler-pedestal.md, comp-autozero.md). Met.
    * - R34
      - Every leaf cell was a grid of devices joined by labels, typed out by a general
        schematic writer.
@@ -337,10 +337,12 @@ from runs of the converter.
        converts one code low.
      - serious
      - One budget for the sum: worst VS error plus worst threshold error under 0.45 LSB.
-     - ``convert`` in the CI run of commit 9eb1266 (extracted pair): VS error 0.106, 0.109 and
-       0.122 LSB and threshold error 0.296, 0.317 and 0.307 LSB at typical, slow_cold and
-       fast_hot, so the sum is 0.40 to 0.43 LSB. Met. The drawn pair first gave 0.42 to 0.44 LSB
-       of threshold error, from coupling between the nodes of a block inside the share switch
+     - ``convert`` in the CI run of commit 919ca93 (extracted pair, nine codes): VS error 0.107,
+       0.105, 0.117 and 0.109 LSB and threshold error 0.192, 0.328, 0.274 and 0.447 LSB at
+       typical, slow_cold, fast_hot and ss_cold_high, so the sum is 0.30 to 0.44 LSB at the
+       signed-off corners and 0.556 LSB at ss_cold_high, where every code still converts right.
+       Open at ss_cold_high. The drawn pair first gave 0.42 to 0.44 LSB of threshold error, from
+       coupling between the nodes of a block inside the share switch
        (doc/notes/layout-held-node.md).
    * - R40
      - Crossings with typical transistors and both passive extremes show nothing.
@@ -366,4 +368,4 @@ from runs of the converter.
      - minor
      - Every node switch made of unit devices, main two and dummy one.
      - ``threshold_error_ss_cold_high`` in signoff/basq.toml
-       (doc/notes/switch-units-cold-high.md).
+       (doc/notes/switch-units-cold-high.md). Done.

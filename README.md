@@ -27,64 +27,66 @@ two nodes of a block remains.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), has every row and printed figure with its
 minimum, typical and maximum, and the plots. The rows below are from `.ci/run` on a clean clone of
-commit e667bec (2026-12-25): `signoff run signoff/basq.toml` and `signoff run
+commit 919ca93 (2026-12-26): `signoff run signoff/basq.toml` and `signoff run
 signoff/basq_refpair.toml`, both SIGNOFF PASS. The reference pair basq_refpair is drawn
 (layout/basq_refpair.tcl) and every converter bench simulates its C-only extraction. The other
 blocks are the schematic netlists of the leaf cells, with estimated wire loads on the SPICE levels.
 The SNDR rows run the real-number model (model/basq_model.sv) under the controller's RTL, with
 every parameter from block simulations at the corner. The worst corner is named; typical,
-slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 85 C) were run unless the row says
-otherwise.
+slow_cold (ss, 1.62 V, -40 C, high R and C), fast_hot (ff, 1.98 V, 85 C, low R and C) and
+ss_cold_high (ss, 1.98 V, -40 C, typical R and C) were run unless the row says otherwise.
 
 | row | limit | result | source | status |
 |---|---|---|---|---|
-| threshold_error | at most 0.5 LSB | 0.317 LSB at slow_cold (0.296 typical, 0.307 fast_hot) | extracted pair | met |
-| threshold_error_mismatch (20 samples) | at most 1 LSB | 0.20 to 0.62 LSB at typical | extracted pair | met |
-| conversion (held inputs, 8 codes) | at most 1 LSB | 0 LSB at all three corners | extracted pair | met |
+| threshold_error | at most 0.5 LSB | 0.447 LSB at ss_cold_high (0.192 typical, 0.328 slow_cold, 0.274 fast_hot) | extracted pair | met |
+| threshold_error_ss_cold_high (project row) | at most 0.5 LSB | 0.447 LSB | extracted pair | met |
+| threshold_error_mismatch (20 samples) | at most 1 LSB | 0.19 to 0.49 LSB at typical | extracted pair | met |
+| conversion (held inputs, 9 codes) | at most 1 LSB | 0 LSB at all four corners | extracted pair | met |
 | conversion_ramp (16 frames) | at most 1 LSB | 1 LSB, typical only | extracted pair | met |
-| wake_code | at most 1 LSB | 0 LSB at all three corners | extracted pair | met |
+| wake_code | at most 1 LSB | 0 LSB at all four corners | extracted pair | met |
 | wake_time | at most 5 us | 4.05 us | extracted pair | met |
-| sleep_current (CLK running at 32 MHz, controller on the kit's cell netlists) | at most 5 uA | 4.15 uA at fast_hot, of which 2.81 uA analog and 1.34 uA controller (1.10 typical, 0.86 slow_cold) | extracted pair | met |
+| sleep_current (CLK running at 32 MHz, controller on the kit's cell netlists) | at most 5 uA | 4.15 uA at fast_hot, of which 2.81 uA analog and 1.34 uA controller (1.10 typical, 0.87 slow_cold, 1.11 ss_cold_high) | extracted pair | met |
 | power (typical only) | at most 1.2 mW | 0.973 mW | extracted pair | met |
-| buffer_stability | at least 50 deg | 61.3 deg at fast_hot (70.3 typical, 78.1 slow_cold) | schematic | met |
+| buffer_stability | at least 50 deg | 61.3 deg at fast_hot (70.3 typical, 78.1 slow_cold, 72.7 ss_cold_high) | schematic | met |
 | bias_startup | at most 1.5 us | 1.05 us at slow_cold | schematic | met |
-| sndr_dc | at least 46 dB | 46.42 dB at fast_hot (47.32 typical, 47.58 slow_cold), mismatch seed 1 | model | met |
-| sndr_nyquist | stretch, 46 dB | 46.55 dB at fast_hot (47.59 typical, 47.68 slow_cold) | model | printed |
-| model_agreement | at most 0.1 LSB | 0.066 LSB at slow_cold (0.018 typical, 0.016 fast_hot) | model against extracted pair | met |
+| sndr_dc | at least 46 dB | 46.36 dB at fast_hot (47.28 typical, 47.86 slow_cold, 47.33 ss_cold_high), mismatch seed 1 | model | met |
+| sndr_nyquist | stretch, 46 dB | 46.44 dB at fast_hot (47.32 typical, 47.80 slow_cold, 47.21 ss_cold_high) | model | printed |
+| model_agreement | at most 0.1 LSB | 0.097 LSB at slow_cold (0.016 typical, 0.016 fast_hot, 0.066 ss_cold_high) | model against extracted pair | met |
 | logic_bench, logic_reset | 0 | 0 failures around the model, 0 unknown outputs | RTL and model | met |
 | logic_routed, logic_slack | 0, at least 0 ns | 0 violations, 0.12 ns | routed controller | met |
-| pair_level (drawn pair alone) | at most 0.5 LSB | 0.201 LSB at fast_hot (0.182 typical, 0.141 slow_cold) | extracted pair | met |
-| pair_cp_difference | stretch | 0.0009 % of Cu | extracted pair | printed |
+| pair_level (drawn pair alone) | at most 0.5 LSB | 0.241 LSB at typical (0.176 slow_cold, 0.220 fast_hot) | extracted pair | met |
+| pair_cp_difference | stretch | 0.0002 % of Cu | extracted pair | printed |
 | core_area, pair_area | stretch | 34364 um2 (219.4 x 156.6 um) | layout | printed |
 
-The SNDR rows run one draw of the offsets (mismatch seed 1). Over 200 draws of the model
-(`make model-mismatch`, outside CI, on the parameters of the same run), 41 % reach 46 dB near DC at
-fast_hot and 72.5 % at typical and at slow_cold; this is open in `signoff/pending`, and the
-datasheet has the spread.
+The SNDR rows run one draw of the offsets (mismatch seed 1). The spread over 200 draws of the
+model is open in `signoff/pending`, and the datasheet has it.
 
-The convert bench also prints the worst error of the held input VS against VIN: 0.107, 0.109
-and 0.117 LSB at typical, slow_cold and fast_hot, so VS error plus threshold error stays
-under 0.43 LSB at every corner. The drawn pair passes both DRC decks (KLayout and Magic's full
-rules) and LVS, and its planted fault, a unit capacitor drawn 2 % small, is caught by LVS. The
-three planted faults of signoff/basq.toml are caught: the sleep synchronizer without its
-asynchronous set (logic_bench), the buffer's Miller capacitor at a tenth (buffer_stability), and
-one unit of a quarter's three-unit node wired to its one-unit node (sndr_dc).
+The convert bench also prints the worst error of the held input VS against VIN: 0.107, 0.105,
+0.117 and 0.109 LSB at typical, slow_cold, fast_hot and ss_cold_high. VS error plus threshold
+error stays under 0.44 LSB at the three signed-off corners and reaches 0.556 LSB at
+ss_cold_high, where every code of the bench still converts right; this is open in
+`signoff/pending`. The drawn pair passes both DRC decks (KLayout and Magic's full rules), LVS and
+Magic's antenna check (`make layout`), and its planted fault, a unit capacitor drawn 2 % small, is
+caught by LVS. The three planted faults of signoff/basq.toml are caught: the sleep synchronizer
+without its asynchronous set (logic_bench), the buffer's Miller capacitor at a tenth
+(buffer_stability), and one unit of a quarter's three-unit node wired to its one-unit node
+(sndr_dc).
 
 ![The drawn reference pair](doc/plots/basq_refpair.png)
 
 The pair is 4 x 4 units of MIM in the middle, with la and lb on one diagonal of the core and ra
 and rb on the other, twelve dummies around them, a buffer with its write and source switch in
 each quarter, and the share switches split into an NMOS half above the array and a PMOS half
-below it (doc/notes/layout-refpair.md).
+below it (doc/notes/layout-refpair.md). Every switch on a charge-sharing node is built of unit
+devices, two for a main device and one for each dummy (doc/notes/switch-units-cold-high.md).
 
 Every open item, with its best figure, is in `signoff/pending`. The crossings of the ranges
 are in doc/crossings.md. The switch controls of one frame, from a typical `convert` run
 (schematic), are plotted in `doc/plots/frame_controls.png`.
 
-Times in that CI run (one ngspice thread a run, 8 cores, runs side by side, with a run of `make model-mismatch`
-and two design benches beside it): the spec rows of
-signoff/basq.toml took 2616 s and its planted faults 418 s, signoff/basq_refpair.toml under a
-minute, the tests 23 s, and the whole of `.ci/run` 3102 s.
+Times in that CI run (one ngspice thread a run, 8 cores, runs side by side, nothing else running):
+the spec rows of signoff/basq.toml took 3240 s and its planted faults 508 s,
+signoff/basq_refpair.toml under a minute, the tests 20 s, and the whole of `.ci/run` 3823 s.
 
 ## Ports
 
@@ -151,7 +153,8 @@ is on the pending list, `signoff/pending`.
 `make model-linearity`, `make model-spectrum` and `make model-mismatch` run the records that are
 too long for CI on the model (a slow ramp for INL and DNL, a 16384-point spectrum, and 200
 mismatch draws), each with the parameters of a `model` run at typical, slow_cold and fast_hot.
-`make layout` draws the reference pair into build/layout, `make design` runs the block design
+`make layout` draws the reference pair into build/layout and fails on any violation of Magic's
+antenna check, `make design` runs the block design
 benches and `make crossings` runs the shortest bench of each block and the converter at the
 crossings of the supply, temperature and process ranges (doc/crossings.md). Those two are
 outside CI. `.ci/run` installs the

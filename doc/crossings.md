@@ -77,8 +77,8 @@ rises, which raises the leakage it reads.
 
 ## Converter at ss_cold_high
 
-`signoff sim signoff/basq.toml convert --corner ss_cold_high` (the drawn pair extracted) gives
-thresh_err_lsb = 0.447 LSB, with every code right. The cells of commit be86142 gave 0.572 LSB,
+The row threshold_error_ss_cold_high of signoff/basq.toml reads thresh_err_lsb = 0.447 LSB with
+the drawn pair extracted, and every code right (CI run of commit 919ca93). The cells of commit be86142 gave 0.572 LSB,
 with code 130 one low: the first share of each frame lifted its level by up to 0.53 LSB. The
 high passives of slow_cold at the same supply and temperature gave 0.466 LSB and hid the case,
 so its row runs at a corner with typical passives (doc/notes/switch-units-cold-high.md).

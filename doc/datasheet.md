@@ -101,11 +101,12 @@ RST_N low has the same effect as PD on the controller, but leaves the analog par
 
 ## Electrical characteristics
 
-Every figure below was printed by the CI run of commit e667bec (`.ci/run` on a clean clone,
+Every figure below was printed by the CI run of commit 919ca93 (`.ci/run` on a clean clone,
 `signoff run signoff/basq.toml` and `signoff run signoff/basq_refpair.toml`), unless the row says
-otherwise. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C)
-and fast_hot (ff, 1.98 V, 85 C, low R and C). Min and max are over the three corners, with the corner
-that gave each; a row with only a typical value runs at typical alone. The source says what was simulated:
+otherwise. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C),
+fast_hot (ff, 1.98 V, 85 C, low R and C) and ss_cold_high (ss, 1.98 V, -40 C, typical R and C). Min
+and max are over the four corners (the drawn pair alone: the first three), with the corner that gave
+each; a row with only a typical value runs at typical alone. The source says what was simulated:
 
 - *extracted pair*: the whole converter on transistors, with the drawn LEFT/RIGHT reference pair as its
   C-only extraction and every other block from its schematic with estimated wire loads, and the
@@ -117,39 +118,40 @@ that gave each; a row with only a typical value runs at typical alone. The sourc
 
 | quantity | spec row | min | typical | max | limit | source |
 |---|---|---|---|---|---|---|
-| threshold error, every level of four cycles, 8 held inputs | threshold_error | 0.296 LSB (typical) | 0.296 LSB | 0.317 LSB (slow_cold) | at most 0.5 LSB | extracted pair (convert) |
-| error of the held input VS | printed | 0.107 LSB (typical) | 0.107 LSB | 0.117 LSB (fast_hot) | none | extracted pair (convert) |
+| threshold error, every level of four cycles, 9 held inputs | threshold_error | 0.192 LSB (typical) | 0.192 LSB | 0.447 LSB (ss_cold_high) | at most 0.5 LSB | extracted pair (convert) |
+| the same with slow transistors at 1.98 V and -40 C, typical R and C | threshold_error_ss_cold_high |  | 0.447 LSB |  | at most 0.5 LSB | extracted pair (convert) |
+| error of the held input VS | printed | 0.105 LSB (slow_cold) | 0.107 LSB | 0.117 LSB (fast_hot) | none | extracted pair (convert) |
 | drift of VS over the four cycles | printed | 0.195 mV (slow_cold) | 0.212 mV | 0.239 mV (fast_hot) | none | extracted pair (convert) |
-| threshold error over mismatch, 20 samples | threshold_error_mismatch | 0.200 LSB (sample 14) |  | 0.622 LSB (sample 1) | at most 1 LSB | extracted pair, kit's mismatch (refgen_mc) |
-| code error, 8 held inputs | conversion | 0 LSB, all | 0 LSB | 0 LSB, all | at most 1 LSB | extracted pair (convert) |
+| threshold error over mismatch, 20 samples | threshold_error_mismatch | 0.190 LSB (sample 1) |  | 0.488 LSB (sample 10) | at most 1 LSB | extracted pair, kit's mismatch (refgen_mc) |
+| code error, 9 held inputs | conversion | 0 LSB, all | 0 LSB | 0 LSB, all | at most 1 LSB | extracted pair (convert) |
 | code error, slow ramp of 16 frames | conversion_ramp |  | 1 LSB |  | at most 1 LSB | extracted pair (ramp) |
-| threshold error on the ramp | printed |  | 0.262 LSB |  | none | extracted pair (ramp) |
+| threshold error on the ramp | printed |  | 0.209 LSB |  | none | extracted pair (ramp) |
 | error of VS on the ramp | printed |  | 0.204 LSB |  | none | extracted pair (ramp) |
-| level error of the drawn pair alone | pair_level | 0.141 LSB (slow_cold) | 0.182 LSB | 0.201 LSB (fast_hot) | at most 0.5 LSB | extracted pair alone (pair) |
-| difference of the pair's node parasitics | pair_cp_difference | 0.0009 % of Cu, all | 0.0009 % of Cu | 0.0009 % of Cu, all | stretch | extraction of the drawn pair (pair_cp) |
+| level error of the drawn pair alone | pair_level | 0.176 LSB (slow_cold) | 0.241 LSB | 0.241 LSB (typical) | at most 0.5 LSB | extracted pair alone (pair) |
+| difference of the pair's node parasitics | pair_cp_difference | 0.0002 % of Cu, all | 0.0002 % of Cu | 0.0002 % of Cu, all | stretch | extraction of the drawn pair (pair_cp) |
 | first code after PD is released, error | wake_code | 0 LSB, all | 0 LSB | 0 LSB, all | at most 1 LSB | extracted pair (wake) |
 | PD release to the first DVALID | wake_time | 4.05 us, all | 4.05 us | 4.05 us, all | at most 5 us | extracted pair (wake) |
-| supply current in power-down, CLK running at 32 MHz, controller on the kit's cell netlists | sleep_current | 0.86 uA (slow_cold) | 1.10 uA | 4.15 uA (fast_hot) | at most 5 uA | extracted pair (sleep) |
+| supply current in power-down, CLK running at 32 MHz, controller on the kit's cell netlists | sleep_current | 0.87 uA (slow_cold) | 1.10 uA | 4.15 uA (fast_hot) | at most 5 uA | extracted pair (sleep) |
 | of which the analog part, same conditions | printed | 0.001 uA (slow_cold) | 0.019 uA | 2.813 uA (fast_hot) | none | extracted pair (sleep) |
-| of which the controller, same conditions | printed | 0.86 uA (slow_cold) | 1.08 uA | 1.34 uA (fast_hot) | none | extracted pair (sleep) |
+| of which the controller, same conditions | printed | 0.87 uA (slow_cold) | 1.08 uA | 1.34 uA (fast_hot) | none | extracted pair (sleep) |
 | power at 500 kS/s, supply and references | power |  | 0.973 mW |  | at most 1.2 mW | extracted pair (power) |
 | of which the analog part | printed |  | 0.912 mW |  | none | extracted pair (power) |
 | of which the controller | printed |  | 0.061 mW |  | none | extracted pair (power) |
 | of which VREFP and VREFN | printed |  | 0.0007 mW |  | none | extracted pair (power) |
 | buffer loop phase margin, heaviest load | buffer_stability | 61.3 deg (fast_hot) | 70.3 deg | 78.1 deg (slow_cold) | at least 50 deg | schematic (buffer_loop) |
 | buffer loop unity-gain frequency | printed | 3.91 MHz (slow_cold) | 4.15 MHz | 4.58 MHz (fast_hot) | none | schematic (buffer_loop) |
-| buffer open-loop gain | printed | 86.5 dB (fast_hot) | 89.8 dB | 89.8 dB (slow_cold) | none | schematic (buffer_loop) |
+| buffer open-loop gain | printed | 86.5 dB (fast_hot) | 89.8 dB | 90.8 dB (ss_cold_high) | none | schematic (buffer_loop) |
 | bias start-up, the later of supply ramp and PD release | bias_startup | 0.77 us (fast_hot) | 0.88 us | 1.05 us (slow_cold) | at most 1.5 us | schematic (bias_start) |
 | bias start-up from PD release | printed | 0.19 us (fast_hot) | 0.22 us | 0.26 us (slow_cold) | none | schematic (bias_start) |
 | bias current of each output | printed | 3.52 uA (slow_cold) | 5.09 uA | 7.19 uA (fast_hot) | none | schematic (bias_start) |
-| SNDR, full-scale sine near DC, 1024 codes, 7 cycles | sndr_dc | 46.42 dB (fast_hot) | 47.32 dB | 47.58 dB (slow_cold) | at least 46 dB | model (model) |
-| SNDR, full-scale sine near Nyquist, 1024 codes, 509 cycles | sndr_nyquist | 46.55 dB (fast_hot) | 47.59 dB | 47.68 dB (slow_cold) | stretch, at least 46 dB | model (model) |
-| largest threshold difference, model against transistors | model_agreement | 0.016 LSB (fast_hot) | 0.018 LSB | 0.066 LSB (slow_cold) | at most 0.1 LSB | model and extracted pair (model_agree) |
-| worst threshold error of the transistors in that run | printed | 0.148 LSB (typical) | 0.148 LSB | 0.252 LSB (slow_cold) | none | extracted pair (model_agree) |
+| SNDR, full-scale sine near DC, 1024 codes, 7 cycles | sndr_dc | 46.36 dB (fast_hot) | 47.28 dB | 47.86 dB (slow_cold) | at least 46 dB | model (model) |
+| SNDR, full-scale sine near Nyquist, 1024 codes, 509 cycles | sndr_nyquist | 46.44 dB (fast_hot) | 47.32 dB | 47.80 dB (slow_cold) | stretch, at least 46 dB | model (model) |
+| largest threshold difference, model against transistors | model_agreement | 0.016 LSB (fast_hot) | 0.016 LSB | 0.097 LSB (slow_cold) | at most 0.1 LSB | model and extracted pair (model_agree) |
+| worst threshold error of the transistors in that run | printed | 0.192 LSB (typical) | 0.192 LSB | 0.407 LSB (ss_cold_high) | none | extracted pair (model_agree) |
 | comparator residual offset after auto-zero, rms of 12 draws | printed | 0.51 mV (typical) | 0.51 mV | 0.60 mV (fast_hot) | none | schematic, kit's mismatch (model) |
-| comparator decision noise, estimate from .noise | printed | 0.136 mV (typical) | 0.136 mV | 0.142 mV (fast_hot) | none | schematic (model) |
-| buffer noise frozen on a write, pair node | printed | 0.23 mV (slow_cold) | 0.30 mV | 0.42 mV (fast_hot) | none | schematic (model) |
-| buffer residual offset, rms of 12 draws | printed | 0.023 mV (slow_cold) | 0.029 mV | 0.034 mV (fast_hot) | none | schematic, kit's mismatch (model) |
+| comparator decision noise, estimate from .noise | printed | 0.119 mV (ss_cold_high) | 0.136 mV | 0.142 mV (fast_hot) | none | schematic (model) |
+| buffer noise frozen on a write, pair node | printed | 0.22 mV (slow_cold) | 0.30 mV | 0.42 mV (fast_hot) | none | schematic (model) |
+| buffer residual offset, rms of 12 draws | printed | 0.022 mV (ss_cold_high) | 0.029 mV | 0.034 mV (fast_hot) | none | schematic, kit's mismatch (model) |
 | sampler noise on the held input, estimate from .noise | printed | 0.035 mV (slow_cold) | 0.042 mV | 0.049 mV (fast_hot) | none | schematic (model) |
 | hold capacitance on VS | printed | 1777 fF (fast_hot) | 2031 fF | 2303 fF (slow_cold) | none | schematic (model) |
 | failures of the controller's self-checking bench around the model | logic_bench |  | 0 |  | 0 | RTL and model (ctrl_tb) |
@@ -166,20 +168,20 @@ prints them beside the row they explain.
 
 The model converts a slow ramp of 16384 points across the span (63 hits per code) and a
 16384-point coherent sine at each corner, with noise on and the offsets of mismatch seed 1.
-Its parameters are those that the model bench of the CI run of commit e667bec made at each
+Its parameters are those that the model bench of the CI run of commit 919ca93 made at each
 corner (block simulations on the schematics and the drawn pair's extraction), and `make model-linearity`
 and `make model-spectrum` ran the model of that commit on them, outside CI.
 
 | corner | DNL | INL | missing codes | SNDR near DC (31 cycles) | SNDR near Nyquist (8191 cycles) |
 |---|---|---|---|---|---|
-| typical | -0.38 LSB | -0.42 LSB | 0 | 47.54 dB | 47.51 dB |
-| slow_cold | +0.44 LSB | +0.50 LSB | 0 | 47.89 dB | 47.81 dB |
-| fast_hot | +0.49 LSB | -0.39 LSB | 0 | 46.47 dB | 46.42 dB |
+| typical | +0.41 LSB | -0.40 LSB | 0 | 47.50 dB | 47.47 dB |
+| slow_cold | +0.41 LSB | +0.47 LSB | 0 | 48.06 dB | 48.02 dB |
+| fast_hot | +0.54 LSB | -0.45 LSB | 0 | 46.30 dB | 46.30 dB |
 
 The worst DNL and INL are the largest magnitudes over the codes, with noise on, so part of
 them is the noise of a finite histogram. fast_hot is the worst corner: the comparators' noise
 and the buffer noise frozen on each write (0.42 mV there against 0.30 mV at typical) are
-largest, and with this draw the SNDR keeps 0.47 dB over the 46 dB of the specification.
+largest, and with this draw the SNDR keeps 0.30 dB over the 46 dB of the specification.
 
 ### Over mismatch
 
@@ -191,13 +193,13 @@ measured.
 
 | corner | least | 10th percentile | median | 90th percentile | best | share at or above 46 dB |
 |---|---|---|---|---|---|---|
-| typical | 43.36 dB (seed 176) | 45.27 dB | 46.82 dB | 47.67 dB | 47.91 dB | 72.5 % |
-| slow_cold | 42.80 dB (seed 176) | 45.17 dB | 46.93 dB | 48.02 dB | 48.24 dB | 72.5 % |
-| fast_hot | 42.25 dB (seed 176) | 44.23 dB | 45.82 dB | 46.70 dB | 46.97 dB | 41.0 % |
+| typical | 43.34 dB (seed 176) | 45.38 dB | 46.80 dB | 47.73 dB | 48.06 dB | 72.0 % |
+| slow_cold | 42.83 dB (seed 176) | 45.09 dB | 46.95 dB | 48.12 dB | 48.43 dB | 72.5 % |
+| fast_hot | 42.34 dB (seed 176) | 44.28 dB | 45.76 dB | 46.67 dB | 47.07 dB | 38.5 % |
 
-Seed 1, which the SNDR rows use, is a better draw than most: 51 of the 200 draws are better at
-fast_hot, 55 at typical and 60 at slow_cold. Over mismatch the macro does not meet 46 dB at every
-corner: 41.0 % of the draws reach it at fast_hot, 72.5 % at typical and at slow_cold. The draws
+Seed 1, which the SNDR rows use, is a better draw than most: 52 of the 200 draws are better at
+fast_hot, 60 at typical and 43 at slow_cold. Over mismatch the macro does not meet 46 dB at every
+corner: 38.5 % of the draws reach it at fast_hot, 72.0 % at typical and 72.5 % at slow_cold. The draws
 differ only in their offsets, the noise being drawn from the same fixed seed, and the comparators'
 residual offset (0.51 to 0.60 mV rms, against 0.03 mV for the buffers and the 0.3 mV that the
 design review allows the comparators) sets the spread. This is an open item.
@@ -208,11 +210,16 @@ design review allows the comparators) sets the spread. This is an open item.
 
 ## Reference accuracy
 
-The convert bench holds eight inputs, one a frame, at the centres of codes 2, 27, 62, 108, 177,
-193, 198 and 253, and reads the three levels that the reference generator makes in each of the four cycles against their ideal values
-(`tools/basq_measure.py`). Each cycle's levels are shared from nodes written with two levels of
-the cycle before, so the errors of shares and writes add up, and the spread grows from cycle 1 to
-cycle 4. The largest is 0.317 LSB at slow_cold, against 0.5 LSB.
+The convert bench holds nine inputs, one a frame, at the centres of codes 2, 27, 62, 108, 177,
+193, 198, 253 and 130, and reads the three levels that the reference generator makes in each of
+the four cycles against their ideal values (`tools/basq_measure.py`). Each cycle's levels are
+shared from nodes written with two levels of the cycle before, so the errors of shares and writes
+add up, and the spread grows from cycle 1 to cycle 4. The largest is 0.447 LSB, with slow
+transistors at 1.98 V and -40 C, against 0.5 LSB, and 0.328 LSB at the signed-off corners
+(slow_cold). With slow transistors and a high supply the first share of a frame lifts its levels
+by up to 0.38 LSB, from the channel charge of the write switches' dummies near VREFN
+(doc/notes/switch-units-cold-high.md). The worst VS error and the worst threshold error then add
+up to 0.556 LSB, where every held code of the bench still converts right.
 
 ![Threshold error by cycle, extracted pair](plots/threshold_by_cycle.png)
 
@@ -255,7 +262,7 @@ its C-only extraction. The other blocks are schematics with estimated wire loads
 ## About the figures and plots
 
 The plots are generated: wake.png, power.png and threshold_by_cycle.png by tools/plot_datasheet.py
-from the wake, power and convert run folders of the CI run of commit e667bec; model_linearity.png
+from the wake, power and convert run folders of the CI run of commit 919ca93; model_linearity.png
 and model_spectrum.png by tools/model_sweeps.py (`make model-linearity`, `make model-spectrum`);
 basq_refpair.png is the drawn pair. The table's figures were read from the logs of that CI run
 (build/signoff/basq and build/signoff/basq_refpair), and the power split from the blocks' own

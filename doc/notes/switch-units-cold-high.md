@@ -10,7 +10,7 @@ None of the benches had run slow transistors at the high supply. The crossings w
 
 The design bench benches/design/share.sp writes basq_dac from the bench reference, lets every block share once as in cycle 1, and reads how far each shared level lands above the charge-weighted mean of its two nodes. At ss, 1.98 V, -40 C the share of 1.35 V with 0.85 V lifted LEFT by +0.43 LSB, UP by +0.17 and DOWN by +0.53, against -0.10, -0.08 and -0.03 at typical (schematic, commit be86142).
 
-A channel that is on is a nonlinear capacitor on its node. Before a share, the share switch's dummies hold channels at the two written levels. After it, the main device holds one at the shared level, and the write switches' node-side dummies, which are on whenever their switch is open, follow the node. Charge is conserved, so the shared level moves by the curvature of that channel charge over the span, which is largest where a channel is close to its threshold. With slow transistors and the n-well at 1.98 V, the PMOS near 0.85 V is barely inverted. Scratch copies of the share bench with other switches, LEFT / UP / DOWN in LSB at ss, 1.98 V, -40 C:
+A channel that is on is a nonlinear capacitor on its node. Before a share, the share switch's dummies hold channels at the two written levels. After it, the main device holds one at the shared level, and the write switches' node-side dummies, which are on whenever their switch is open, follow the node. Charge is conserved, so the shared level moves by the curvature of that channel charge over the span, which is largest where a channel is close to its threshold. With slow transistors and the n-well at 1.98 V, the PMOS near 0.85 V is close to its threshold. Scratch copies of the share bench with other switches, LEFT / UP / DOWN in LSB at ss, 1.98 V, -40 C:
 
 | share switch | write switches | lift |
 |---|---|---|
@@ -18,11 +18,11 @@ A channel that is on is a nonlinear capacitor on its node. Before a share, the s
 | ideal switch | basq_tg as it was | +0.25 / +0.11 / +0.27 |
 | ideal switch | without their node-side dummies | +0.02 / +0.01 / +0.01 |
 
-So the share switch and the write switches' dummies made about half each. The dummies also did not hold exactly half of their main device's channel. A main device of W = 0.84 or 1 um sits in another model bin than a 0.42 or 0.51 um dummy, and the old cell balanced the NMOS residue against the PMOS residue at one level and corner. A share switch with one PMOS of W = 0.84 and dummies of 0.42 um read +0.06 to +0.25 LSB at every corner, and one of W = 1 um with dummies trimmed to 0.46 um left steps of up to 0.12 LSB on the nodes as the share opened.
+So the share switch and the write switches' dummies made about half each. The dummies also did not hold exactly half of their main device's channel. A main device of W = 0.84 or 1 um sits in another model bin than a 0.42 or 0.51 um dummy, and the old cell balanced the NMOS residue against the PMOS residue at one level and corner. A share switch with one PMOS of W = 0.84 and dummies of 0.42 um lifted every level by +0.06 to +0.26 LSB at the three signed-off corners, and one of W = 1 um with dummies trimmed to 0.46 um left steps of up to 0.12 LSB on the nodes as the share opened.
 
 ## Fix
 
-Every switch on a charge-sharing node is now made of one unit device, NMOS W = 0.42, L = 0.35 and PMOS W = 0.42, L = 0.5. A main device is two units and each dummy one, so a dummy holds exactly half of the main channel in the same bin at every level and corner. basq_tg, the write switch, draws each main device as one device of two fingers. The share switches are basq_tg_share, with each unit as its own device, so that A and B carry equal junctions. In the share bench the opening step fell from up to 0.08 LSB to at most 0.007 LSB, and at ss, 1.98 V, -40 C the lift is +0.32 / +0.13 / +0.39 LSB. basq_tg's tg_charge is 0.025, 0.094 and 0.182 mV at typical, slow_cold and fast_hot, against 0.093, 0.108 and 0.103 mV before, and its on-resistance at slow_cold is 38.7 kOhm (37.1 before).
+Every switch on a charge-sharing node is now made of unit devices, NMOS W = 0.42, L = 0.35 and PMOS W = 0.42, L = 0.5. A main device is two units and each dummy one, so a dummy holds exactly half of the main channel in the same bin at every level and corner. basq_tg, the write switch, draws each main device as one device of two fingers. The share switches are basq_tg_share, with each unit as its own device, so that A and B carry equal junctions. In the share bench the opening step fell from up to 0.08 LSB to at most 0.007 LSB at the three corners (0.031 LSB at ff, 1.62 V, 85 C), and at ss, 1.98 V, -40 C the lift is +0.32 / +0.13 / +0.39 LSB. basq_tg's tg_charge is 0.025, 0.094 and 0.182 mV at typical, slow_cold and fast_hot, against 0.093, 0.108 and 0.103 mV before, and its on-resistance at slow_cold is 38.7 kOhm (37.1 before).
 
 Two attempts were made.
 
@@ -46,7 +46,7 @@ Magic's antenna check found eight third-metal lines over the ratio of 400 (480 t
 
 ## Figures after the fix
 
-`signoff sim signoff/basq.toml convert` and the row's corner (extracted pair, code 130 in the bench), and `signoff sim benches/design/crossings.toml convert --corner ff_hot_low` (schematic):
+Threshold error in LSB, from `convert` with code 130 in the bench on the extracted pair (`signoff sim` on a scratch configuration with the corner for ss, 1.98 V, -40 C; the after column is also the CI run of commit 919ca93), and from `signoff sim benches/design/crossings.toml convert --corner ff_hot_low` on the schematic pair:
 
 | corner | before (commit be86142) | attempt 1 | after |
 |---|---|---|---|
@@ -56,8 +56,8 @@ Magic's antenna check found eight third-metal lines over the ratio of 400 (480 t
 | ss, 1.98 V, -40 C | 0.572 | 0.383 | 0.447 |
 | ff, 1.62 V, 85 C (schematic) | 0.876 | 0.981 | 0.586 |
 
-The pair bench (pair_level, extracted) reads 0.241, 0.176 and 0.220 LSB at typical, slow_cold and fast_hot, against 0.182, 0.141 and 0.201 before. The old share switch lifted the pair's levels by about as much as its writes pull them down, and that compensation is gone.
+The pair bench (pair_level, extracted, CI run of commit 919ca93) reads 0.241, 0.176 and 0.220 LSB at typical, slow_cold and fast_hot, against 0.182, 0.141 and 0.201 before, within the row's 0.5 LSB.
 
 ## What is left
 
-The write switches' node-side dummies still lift a share at ss, 1.98 V, -40 C: +0.32 LSB on LEFT in the share bench against +0.02 LSB without them. A shorter PMOS would lower that, but it leaks at ff, 1.62 V, 85 C.
+The first share still lifts LEFT by +0.32 LSB at ss, 1.98 V, -40 C in the share bench. The write switches' node-side dummies, which stay on while a node holds, are a part of it that the share switch cannot take away. A shorter PMOS would lower it, but leaks at ff, 1.62 V, 85 C.
