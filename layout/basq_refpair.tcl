@@ -61,6 +61,13 @@ proc v3 {x y} {
     pad via3 $x $y 0.32 0.32
 }
 
+# the same with its third-metal pad along y, on a vertical line beside others 0.8 um away
+proc v3v {x y} {
+    pad m3 $x $y 0.32 0.42
+    pad m4 $x $y 0.4 0.4
+    pad via3 $x $y 0.32 0.32
+}
+
 proc pin {name layer x y} {
     pad $layer $x $y 0.26 0.26
     label $name c $layer
@@ -853,7 +860,6 @@ proc bothvia {kind x y} {
 
 # Third-metal line from a gate at (x y0) to y1 with a hop on fourth metal d from the gate, so that
 # the long line is not joined to the gate until fourth metal is etched (antenna ratio)
-# the via's third-metal pad is turned along the line, clear of lines 0.8 um away
 proc hopline {x y0 y1 d} {
     set s [expr {$y1 > $y0 ? 1 : -1}]
     set ya [expr {$y0 + $s * $d}]
@@ -861,11 +867,8 @@ proc hopline {x y0 y1 d} {
     wire m3 0.3 $x $y0 $x $ya
     wire m4 0.4 $x $ya $x $yb
     wire m3 0.3 $x $yb $x $y1
-    foreach y [list $ya $yb] {
-        pad m3 $x $y 0.32 0.42
-        pad m4 $x $y 0.4 0.4
-        pad via3 $x $y 0.32 0.32
-    }
+    v3v $x $ya
+    v3v $x $yb
 }
 
 # Channel beside the array, on the left and at its image on the right. la and ra run down it on
@@ -942,7 +945,7 @@ proc draw_top {} {
 
     # share switches: the NMOS half above the array, the PMOS half at its image below, turned,
     # so that la and lb (ra and rb) get the same wires and the same sides of the same devices
-    foreach {sw x y} {HL 9.0 27.5 HR -9.0 40.0} {
+    foreach {sw block x y} {HL L 9.0 27.5 HR R -9.0 40.0} {
         place basq_tgn "" $x $y
         place basq_tgp 180 [expr {-$x}] [expr {-$y}]
 
@@ -956,8 +959,8 @@ proc draw_top {} {
         v2 [expr {-$x}] -$ybvdd
         set gate($sw) [list [expr {$x - 2.5}] [expr {$y + 2.4}] [expr {$x + 2.5}] [expr {$y + 1.8}]]
         set image($sw) [list [expr {-$y - 1.8}] [expr {-$y - 2.4}]]
-        set yhop([expr {$sw eq "HL" ? "L" : "R"}]) [expr {$y + 6.0}]
-        set yinner([expr {$sw eq "HL" ? "L" : "R"}]) [expr {$y + 1.8}]
+        set yhop($block) [expr {$y + 6.0}]
+        set yinner($block) [expr {$y + 1.8}]
     }
     draw_channel
 
